@@ -1,0 +1,139 @@
+Coulisse ladder: DAC settling and midpoint at worst-case inputs
+.include netlist/coulisse_core.spice
+.include netlist/coulisse.spice
+
+* supplies and references through 20 Ohm
+Vdd vdd 0 {vdd}
+Vrp vrp_src 0 {vrefp}
+Vrn vrn_src 0 {vrefn}
+Rrp vrp_src vrefp 20
+Rrn vrn_src vrefn 20
+
+* inputs, in LSB, for conversions 2..9 (0 and 1 warm up)
+*   -31.9 and 31.9   end segments, largest tap distance from mid-scale
+*   -24.1, 23.9      just past a coarse threshold, one coarse step of DAC travel
+*   0.0              both inputs exactly on c4's threshold
+*   4.01             residue 0.6 mV from f0's threshold at the amplifier output
+*   7.8, 7.9         mid-segment code 39 and the top of segment 4
+.param h = '1/128'
+.param x0 = -31.9  x1 = -24.1  x2 = 0.0  x3 = 4.01  x4 = 7.8  x5 = 7.9  x6 = 23.9  x7 = 31.9
+Vinp vinp_src 0 pwl(0 '{vcm}+h*x0' 43n '{vcm}+h*x0' 43.1n '{vcm}+h*x1' 63n '{vcm}+h*x1' 63.1n '{vcm}+h*x2'
++ 83n '{vcm}+h*x2' 83.1n '{vcm}+h*x3' 103n '{vcm}+h*x3' 103.1n '{vcm}+h*x4' 123n '{vcm}+h*x4' 123.1n '{vcm}+h*x5'
++ 143n '{vcm}+h*x5' 143.1n '{vcm}+h*x6' 163n '{vcm}+h*x6' 163.1n '{vcm}+h*x7')
+Vinn vinn_src 0 pwl(0 '{vcm}-h*x0' 43n '{vcm}-h*x0' 43.1n '{vcm}-h*x1' 63n '{vcm}-h*x1' 63.1n '{vcm}-h*x2'
++ 83n '{vcm}-h*x2' 83.1n '{vcm}-h*x3' 103n '{vcm}-h*x3' 103.1n '{vcm}-h*x4' 123n '{vcm}-h*x4' 123.1n '{vcm}-h*x5'
++ 143n '{vcm}-h*x5' 143.1n '{vcm}-h*x6' 163n '{vcm}-h*x6' 163.1n '{vcm}-h*x7')
+Rinp vinp_src vinp 200
+Rinn vinn_src vinn 200
+
+* clock: 0.1 ns edges through an inverter-sized driver, own supply
+Vdrv vdrv 0 {vdd}
+Vclk clk_src 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
+XD1n clk_m clk_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1p clk_m clk_src vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2n clk clk_m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2p clk clk_m vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.csparam vdd_v = 'vdd'
+Vrstn rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
+
+Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 coulisse
+
+.option klu
+.tran 10p 230n
+
+.control
+set num_threads=1
+run
+let lsb = 1/64
+let half = vdd_v/2
+let dac_worst = 0
+let mid_worst = 0
+let m = 2
+while m < 10
+  let tclk = 10e-9 + m*20e-9
+  let tend = tclk + 9e-9
+
+  * rest values just before the sampling instant
+  let trest = tclk
+  meas tran mid_rest find v(xadc.xcore.tap32) at=$&trest
+
+  * selected DAC level, from the select lines mid-conversion
+  let tsel = tclk + 6e-9
+  let csel = -1
+  let nsel = 0
+  foreach c 0 1 2 3 4 5 6 7
+    meas tran selv find v(xadc.xcore.sel$c) at=$&tsel
+    if selv > half
+      let csel = $c
+      let nsel = nsel + 1
+    end
+  end
+  if nsel <> 1
+    echo "conversion $&m: $&nsel DAC selects asserted"
+    quit 1
+  end
+  let tapa = 8*csel + 4
+  let tapb = 60 - 8*csel
+  meas tran va_rest find v(xadc.xcore.tap$&tapa) at=$&trest
+  meas tran vb_rest find v(xadc.xcore.tap$&tapb) at=$&trest
+  let dac_rest = va_rest - vb_rest
+
+  * coarse decision: the last of the seven comparators to assert up or down
+  let tdec = 0
+  foreach k 1 2 3 4 5 6 7
+    let tk = tend
+    let tup = 1
+    let tdn = 1
+    meas tran tup when v(xadc.xcore.up$k)=$&half rise=1 td=$&tclk
+    meas tran tdn when v(xadc.xcore.down$k)=$&half rise=1 td=$&tclk
+    if tup < tk
+      let tk = tup
+    end
+    if tdn < tk
+      let tk = tdn
+    end
+    if tk > tdec
+      let tdec = tk
+    end
+  end
+  * a comparator balanced on its threshold may not decide; the decoder's fallback then applies the tap
+  if tdec >= tend
+    let tselr = 1
+    meas tran tselr when v(xadc.xcore.sel$&csel)=$&half rise=1 td=$&tclk
+    let tdec = tselr
+    echo "conversion $&m: a coarse comparator did not decide, select by fallback"
+  end
+
+  * DAC error 4 ns after the decision
+  let tchk = tdec + 4e-9
+  meas tran dp find v(xadc.xcore.dacp) at=$&tchk
+  meas tran dn find v(xadc.xcore.dacn) at=$&tchk
+  let dac_err = abs(dp - dn - dac_rest)/lsb
+  if dac_err > dac_worst
+    let dac_worst = dac_err
+  end
+
+  * midpoint at the fine decision instant
+  meas tran tfine when v(xadc.xcore.fclk)=$&half rise=1 td=$&tclk
+  meas tran mid_f find v(xadc.xcore.tap32) at=$&tfine
+  let mid_err = abs(mid_f - mid_rest)/lsb
+  if mid_err > mid_worst
+    let mid_worst = mid_err
+  end
+
+  * code, registered 30 ns after the sampling edge
+  let tread = tclk + 38e-9
+  let code = 0
+  foreach b 5 4 3 2 1 0
+    meas tran bit find v(code$b) at=$&tread
+    let code = 2*code + (bit > half)
+  end
+  let tdec_ns = (tdec - tclk)*1e9
+  echo "conversion $&m: C = $&csel, decision at $&tdec_ns ns, DAC error $&dac_err LSB, midpoint $&mid_err LSB, code $&code"
+  let m = m + 1
+end
+echo "dac_error_lsb = $&dac_worst"
+echo "mid_error_lsb = $&mid_worst"
+.endc
+.end
