@@ -9,7 +9,8 @@ Vrn vrn_src 0 {vrefn}
 Rrp vrp_src vrefp 20
 Rrn vrn_src vrefn 20
 
-* inputs, in LSB, for conversions 2..9 (0 and 1 warm up)
+* inputs, in LSB, for conversions 2..9 (0 and 1 warm up); conversion m samples at 10 + 20m ns
+* and its input is set 7 ns before
 *   -31.9 and 31.9   end segments, largest tap distance from mid-scale
 *   -24.1, 23.9      just past a coarse threshold, one coarse step of DAC travel
 *   0.0              both inputs exactly on c4's threshold
@@ -17,12 +18,12 @@ Rrn vrn_src vrefn 20
 *   7.8, 7.9         mid-segment code 39 and the top of segment 4
 .param h = '1/128'
 .param x0 = -31.9  x1 = -24.1  x2 = 0.0  x3 = 4.01  x4 = 7.8  x5 = 7.9  x6 = 23.9  x7 = 31.9
-Vinp vinp_src 0 pwl(0 '{vcm}+h*x0' 43n '{vcm}+h*x0' 43.1n '{vcm}+h*x1' 63n '{vcm}+h*x1' 63.1n '{vcm}+h*x2'
-+ 83n '{vcm}+h*x2' 83.1n '{vcm}+h*x3' 103n '{vcm}+h*x3' 103.1n '{vcm}+h*x4' 123n '{vcm}+h*x4' 123.1n '{vcm}+h*x5'
-+ 143n '{vcm}+h*x5' 143.1n '{vcm}+h*x6' 163n '{vcm}+h*x6' 163.1n '{vcm}+h*x7')
-Vinn vinn_src 0 pwl(0 '{vcm}-h*x0' 43n '{vcm}-h*x0' 43.1n '{vcm}-h*x1' 63n '{vcm}-h*x1' 63.1n '{vcm}-h*x2'
-+ 83n '{vcm}-h*x2' 83.1n '{vcm}-h*x3' 103n '{vcm}-h*x3' 103.1n '{vcm}-h*x4' 123n '{vcm}-h*x4' 123.1n '{vcm}-h*x5'
-+ 143n '{vcm}-h*x5' 143.1n '{vcm}-h*x6' 163n '{vcm}-h*x6' 163.1n '{vcm}-h*x7')
+Vinp vinp_src 0 pwl(0 '{vcm}+h*x0' 63n '{vcm}+h*x0' 63.1n '{vcm}+h*x1' 83n '{vcm}+h*x1' 83.1n '{vcm}+h*x2'
++ 103n '{vcm}+h*x2' 103.1n '{vcm}+h*x3' 123n '{vcm}+h*x3' 123.1n '{vcm}+h*x4' 143n '{vcm}+h*x4'
++ 143.1n '{vcm}+h*x5' 163n '{vcm}+h*x5' 163.1n '{vcm}+h*x6' 183n '{vcm}+h*x6' 183.1n '{vcm}+h*x7')
+Vinn vinn_src 0 pwl(0 '{vcm}-h*x0' 63n '{vcm}-h*x0' 63.1n '{vcm}-h*x1' 83n '{vcm}-h*x1' 83.1n '{vcm}-h*x2'
++ 103n '{vcm}-h*x2' 103.1n '{vcm}-h*x3' 123n '{vcm}-h*x3' 123.1n '{vcm}-h*x4' 143n '{vcm}-h*x4'
++ 143.1n '{vcm}-h*x5' 163n '{vcm}-h*x5' 163.1n '{vcm}-h*x6' 183n '{vcm}-h*x6' 183.1n '{vcm}-h*x7')
 Rinp vinp_src vinp 200
 Rinn vinn_src vinn 200
 
@@ -40,7 +41,16 @@ Vrstn rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 coulisse
 
 .option klu
-.tran 10p 230n
+.save v(xadc.xcore.tap4) v(xadc.xcore.tap8) v(xadc.xcore.tap12) v(xadc.xcore.tap16)
++ v(xadc.xcore.tap20) v(xadc.xcore.tap24) v(xadc.xcore.tap28) v(xadc.xcore.tap32) v(xadc.xcore.tap36)
++ v(xadc.xcore.tap40) v(xadc.xcore.tap44) v(xadc.xcore.tap48) v(xadc.xcore.tap52) v(xadc.xcore.tap56)
++ v(xadc.xcore.tap60) v(xadc.xcore.sel0) v(xadc.xcore.sel1) v(xadc.xcore.sel2) v(xadc.xcore.sel3)
++ v(xadc.xcore.sel4) v(xadc.xcore.sel5) v(xadc.xcore.sel6) v(xadc.xcore.sel7) v(xadc.xcore.up1)
++ v(xadc.xcore.up2) v(xadc.xcore.up3) v(xadc.xcore.up4) v(xadc.xcore.up5) v(xadc.xcore.up6)
++ v(xadc.xcore.up7) v(xadc.xcore.down1) v(xadc.xcore.down2) v(xadc.xcore.down3) v(xadc.xcore.down4)
++ v(xadc.xcore.down5) v(xadc.xcore.down6) v(xadc.xcore.down7) v(xadc.xcore.dacp) v(xadc.xcore.dacn)
++ v(xadc.xcore.fclk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.tran 0.05n 230n
 
 .control
 set num_threads=1
@@ -64,12 +74,12 @@ while m < 10
   let nsel = 0
   foreach c 0 1 2 3 4 5 6 7
     meas tran selv find v(xadc.xcore.sel$c) at=$&tsel
-    if selv > half
+    if selv gt half
       let csel = $c
       let nsel = nsel + 1
     end
   end
-  if nsel <> 1
+  if nsel ne 1
     echo "conversion $&m: $&nsel DAC selects asserted"
     quit 1
   end
@@ -87,18 +97,18 @@ while m < 10
     let tdn = 1
     meas tran tup when v(xadc.xcore.up$k)=$&half rise=1 td=$&tclk
     meas tran tdn when v(xadc.xcore.down$k)=$&half rise=1 td=$&tclk
-    if tup < tk
+    if tup lt tk
       let tk = tup
     end
-    if tdn < tk
+    if tdn lt tk
       let tk = tdn
     end
-    if tk > tdec
+    if tk gt tdec
       let tdec = tk
     end
   end
   * a comparator balanced on its threshold may not decide; the decoder's fallback then applies the tap
-  if tdec >= tend
+  if tdec ge tend
     let tselr = 1
     meas tran tselr when v(xadc.xcore.sel$&csel)=$&half rise=1 td=$&tclk
     let tdec = tselr
@@ -110,7 +120,7 @@ while m < 10
   meas tran dp find v(xadc.xcore.dacp) at=$&tchk
   meas tran dn find v(xadc.xcore.dacn) at=$&tchk
   let dac_err = abs(dp - dn - dac_rest)/lsb
-  if dac_err > dac_worst
+  if dac_err gt dac_worst
     let dac_worst = dac_err
   end
 
@@ -118,7 +128,7 @@ while m < 10
   meas tran tfine when v(xadc.xcore.fclk)=$&half rise=1 td=$&tclk
   meas tran mid_f find v(xadc.xcore.tap32) at=$&tfine
   let mid_err = abs(mid_f - mid_rest)/lsb
-  if mid_err > mid_worst
+  if mid_err gt mid_worst
     let mid_worst = mid_err
   end
 
@@ -127,9 +137,18 @@ while m < 10
   let code = 0
   foreach b 5 4 3 2 1 0
     meas tran bit find v(code$b) at=$&tread
-    let code = 2*code + (bit > half)
+    let code = 2*code + (bit gt half)
   end
   let tdec_ns = (tdec - tclk)*1e9
+  if m eq 4
+    echo "code_on_c4_threshold = $&code"
+  end
+  if m eq 5
+    echo "code_near_f0_threshold = $&code"
+  end
+  if m eq 6
+    echo "code_at_7p8_lsb = $&code"
+  end
   echo "conversion $&m: C = $&csel, decision at $&tdec_ns ns, DAC error $&dac_err LSB, midpoint $&mid_err LSB, code $&code"
   let m = m + 1
 end

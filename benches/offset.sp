@@ -34,7 +34,7 @@ XD1p fclk clk_src vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 p
 
 * front end
 Xbias nbias vcma vdd 0 bias
-Xladder vrefp vrefn vinp vinn trk trk_b sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 lagp lagn vdd 0 ladder_dac
+Xladder vrefp vrefn vinp vinn trk trk_b sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 vdd 0 ladder_dac
 Xsampler dacp dacn resp resn vcma rst rst_b vdd 0 sampler
 Xamp resp resn outp outn tap32 nbias vdd 0 residue_amp
 
@@ -64,7 +64,7 @@ Cwt48 tap48 0 15f
 .csparam vdd_v = 'vdd'
 .option klu
 .save v(q12) v(fclk)
-.tran 20p 1230n
+.tran 0.1n 1230n
 
 .control
 set num_threads=1
@@ -77,20 +77,20 @@ let found = 0
 while n < 60
   let tread = 30e-9 + n*20e-9 + 5e-9
   meas tran qv find v(q12) at=$&tread
-  if n = 0
-    if qv > half
+  if n eq 0
+    if qv gt half
       let found = -1
     end
   end
-  if found = 0
-    if qv > half
+  if found eq 0
+    if qv gt half
       let found = 1
       let ttrip = 30e-9 + n*20e-9
     end
   end
   let n = n + 1
 end
-if found = 1
+if found eq 1
   let x_trip = -3.25 - 1.5*(ttrip - 20e-9)/1200e-9
   let fine_offset_lsb = -x_trip - 4
   echo "fine_offset_lsb = $&fine_offset_lsb"

@@ -33,7 +33,7 @@ Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 c
 
 .option klu
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 20p 2670n
+.tran 0.1n 2670n
 
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ while m < 132
   set line = "$&step $&x"
   foreach b 5 4 3 2 1 0
     meas tran bit find v(code$b) at=$&tread
-    let bv = bit > vdd_v/2
+    let bv = bit gt vdd_v/2
     set line = "$line $&bv"
   end
   echo "$line" >> codes.log

@@ -38,7 +38,7 @@ Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 c
 
 .option klu
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(Vdd) i(Vrp) i(Vrn)
-.tran 20p 1390n
+.tran 0.1n 1390n
 
 .control
 set num_threads=1
@@ -66,7 +66,7 @@ while m < 68
   set line = "$&step $&x"
   foreach b 5 4 3 2 1 0
     meas tran bit find v(code$b) at=$&tread
-    let bv = bit > vdd_v/2
+    let bv = bit gt vdd_v/2
     set line = "$line $&bv"
   end
   echo "$line" >> codes.log

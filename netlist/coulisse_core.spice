@@ -7,19 +7,19 @@ Xbias nbias vcma vdd vss bias
 Xclock clk rst rst_b trk trk_b cnv cclk fclk lclk fup0 fup1 fup2 fup3 fup4 fup5 fup6 fup7 fup8 fup9 fup10 fup11 fup12 fup13 fup14 fdown0 fdown1 fdown2 fdown3 fdown4 fdown5 fdown6 fdown7 fdown8 fdown9 fdown10 fdown11 fdown12 fdown13 fdown14 vdd vss clock_gen
 
 * ladder, interstage DAC and sampling capacitors
-Xladder vrefp vrefn vinp vinn trk trk_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 lagp lagn vdd vss ladder_dac
+Xladder vrefp vrefn vinp vinn trk trk_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 vdd vss ladder_dac
 Xsampler dacp dacn resp resn vcma rst rst_b vdd vss sampler
 Xamp resp resn outp outn tap32 nbias vdd vss residue_amp
 Xdecoder cnv coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdd vss dac_decoder
 
 * coarse flash c1..c7, threshold 8k - 32 LSB on taps 8k and 64 - 8k
-Xc1 cclk lagp lagn tap8 tap56 coarse0 coarse_b0 up1 down1 vdd vss comparator
-Xc2 cclk lagp lagn tap16 tap48 coarse1 coarse_b1 up2 down2 vdd vss comparator
-Xc3 cclk lagp lagn tap24 tap40 coarse2 coarse_b2 up3 down3 vdd vss comparator
-Xc4 cclk lagp lagn tap32 tap32 coarse3 coarse_b3 up4 down4 vdd vss comparator
-Xc5 cclk lagp lagn tap40 tap24 coarse4 coarse_b4 up5 down5 vdd vss comparator
-Xc6 cclk lagp lagn tap48 tap16 coarse5 coarse_b5 up6 down6 vdd vss comparator
-Xc7 cclk lagp lagn tap56 tap8 coarse6 coarse_b6 up7 down7 vdd vss comparator
+Xc1 cclk vinp vinn tap8 tap56 coarse0 coarse_b0 up1 down1 vdd vss comparator
+Xc2 cclk vinp vinn tap16 tap48 coarse1 coarse_b1 up2 down2 vdd vss comparator
+Xc3 cclk vinp vinn tap24 tap40 coarse2 coarse_b2 up3 down3 vdd vss comparator
+Xc4 cclk vinp vinn tap32 tap32 coarse3 coarse_b3 up4 down4 vdd vss comparator
+Xc5 cclk vinp vinn tap40 tap24 coarse4 coarse_b4 up5 down5 vdd vss comparator
+Xc6 cclk vinp vinn tap48 tap16 coarse5 coarse_b5 up6 down6 vdd vss comparator
+Xc7 cclk vinp vinn tap56 tap8 coarse6 coarse_b6 up7 down7 vdd vss comparator
 
 * fine flash f-7..f7, threshold k x 62.5 mV at the amplifier output on taps 32 + 4k and 32 - 4k
 Xfm7 fclk outp outn tap4 tap60 fine0 fine_b0 fup0 fdown0 vdd vss comparator
@@ -41,8 +41,6 @@ Xf7 fclk outp outn tap60 tap4 fine14 fine_b14 fup14 fdown14 vdd vss comparator
 * estimated wire loads, from the floorplan's route lengths at about 0.1 fF/um
 Cw_vinp vinp vss 20f
 Cw_vinn vinn vss 20f
-Cw_lagp lagp vss 15f
-Cw_lagn lagn vss 15f
 Cw_dacp dacp vss 10f
 Cw_dacn dacn vss 10f
 Cw_resp resp vss 5f

@@ -85,7 +85,7 @@ cdown down 0 5f
 
 .control
 set num_threads=1
-save clk q qb up down
+save clk q qb up down vcore#branch
 tran 5p 200n
 .endc
 .end

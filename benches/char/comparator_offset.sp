@@ -4,7 +4,7 @@ Comparator offset, slow differential ramp with mismatch
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=1
 .temp 27
-.param vdd=1.8 vcm=1.1 vref=0 rref=2.3k span=24m
+.param vdd=1.8 vcm=1.1 rref=2.3k span=24m
 .option klu
 .include build/xschem/comparator.spice
 
@@ -31,8 +31,8 @@ rinp inp_src inp 200
 rinn inn_src inn 200
 
 * References as ladder taps of the largest Thevenin resistance
-vrefp refp_src 0 {vcm+vref/2}
-vrefn refn_src 0 {vcm-vref/2}
+vrefp refp_src 0 {vcm}
+vrefn refn_src 0 {vcm}
 rrefp refp_src refp {rref}
 rrefn refn_src refn {rref}
 
@@ -48,10 +48,10 @@ cdown down 0 5f
 
 .control
 set num_threads=1
-
-* Take the trip point from the clock edge that first set q, less half a step
 save clk q vdd inp_src inn_src
 tran 10p 0.96u
+
+* Take the trip point from the clock edge that first set q, less half a step
 let half = v(vdd)[0] / 2
 meas tran flip when v(q)=$&half rise=1
 let start = flip - 1.5e-9

@@ -7,7 +7,7 @@ DAC decoder timing, all eight codes and the fallback
 .option klu
 .include build/xschem/dac_decoder.spice
 
-* Clock driver, two inverters like the clock generator's last stages
+* Driver for cnv, two inverters like the clock generator's last stages
 .subckt driver in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
@@ -38,14 +38,15 @@ vcnv cnv_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
 xdrv cnv_src cnv vdd vss driver
 
 * Comparator outputs: early completions at +1.0 ns, the comparator at the thermometer
-* edge at +1.6 ns, each q 0.3 ns after its up or down
-vq1 q1 0 pwl(0 {0} 23.3n {0} 23.4n {vdd})
-vq2 q2 0 pwl(0 {0} 23.3n {0} 23.4n {vdd} 83.9n {vdd} 84n {0} 103.3n {0} 103.4n {vdd})
-vq3 q3 0 pwl(0 {0} 23.3n {0} 23.4n {vdd} 83.3n {vdd} 83.4n {0} 103.3n {0} 103.4n {vdd} 123.9n {vdd} 124n {0} 143.3n {0} 143.4n {vdd})
-vq4 q4 0 pwl(0 {0} 23.3n {0} 23.4n {vdd} 43.9n {vdd} 44n {0} 63.3n {0} 63.4n {vdd} 83.3n {vdd} 83.4n {0} 103.3n {0} 103.4n {vdd} 123.3n {vdd} 123.4n {0} 143.3n {0} 143.4n {vdd} 163.9n {vdd} 164n {0})
-vq5 q5 0 pwl(0 {0} 23.3n {0} 23.4n {vdd} 43.3n {vdd} 43.4n {0} 103.3n {0} 103.4n {vdd} 123.3n {vdd} 123.4n {0} 143.3n {0} 143.4n {vdd} 163.3n {vdd} 163.4n {0})
-vq6 q6 0 pwl(0 {0} 23.3n {0} 23.4n {vdd} 43.3n {vdd} 43.4n {0} 103.3n {0} 103.4n {vdd} 123.3n {vdd} 123.4n {0})
-vq7 q7 0 pwl(0 {0} 23.9n {0} 24n {vdd} 43.3n {vdd} 43.4n {0})
+* edge at +1.6 ns, each q 0.1 ns after its up or down. The codes are 0 7 3 4 1 6 2 5
+* and then 3 again with c6 never completing, so the last cycle runs on the fallback.
+vq1 q1 0 pwl(0 {0} 23.1n {0} 23.2n {vdd})
+vq2 q2 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 83.7n {vdd} 83.8n {0} 103.1n {0} 103.2n {vdd})
+vq3 q3 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 83.1n {vdd} 83.2n {0} 103.1n {0} 103.2n {vdd} 123.7n {vdd} 123.8n {0} 143.1n {0} 143.2n {vdd})
+vq4 q4 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 43.7n {vdd} 43.8n {0} 63.1n {0} 63.2n {vdd} 83.1n {vdd} 83.2n {0} 103.1n {0} 103.2n {vdd} 123.1n {vdd} 123.2n {0} 143.1n {0} 143.2n {vdd} 163.7n {vdd} 163.8n {0})
+vq5 q5 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 43.1n {vdd} 43.2n {0} 103.1n {0} 103.2n {vdd} 123.1n {vdd} 123.2n {0} 143.1n {0} 143.2n {vdd} 163.1n {vdd} 163.2n {0})
+vq6 q6 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 43.1n {vdd} 43.2n {0} 103.1n {0} 103.2n {vdd} 123.1n {vdd} 123.2n {0})
+vq7 q7 0 pwl(0 {0} 23.7n {0} 23.8n {vdd} 43.1n {vdd} 43.2n {0})
 vup1 up1 0 pwl(0 {0} 23n {0} 23.1n {vdd} 33n {vdd} 33.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 83n {0} 83.1n {vdd} 93n {vdd} 93.1n {0} 103n {0} 103.1n {vdd} 113n {vdd} 113.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
 vup2 up2 0 pwl(0 {0} 23n {0} 23.1n {vdd} 33n {vdd} 33.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 103n {0} 103.1n {vdd} 113n {vdd} 113.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
 vup3 up3 0 pwl(0 {0} 23n {0} 23.1n {vdd} 33n {vdd} 33.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 103n {0} 103.1n {vdd} 113n {vdd} 113.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
@@ -60,7 +61,6 @@ vdown4 down4 0 pwl(0 {0} 3n {0} 3.1n {vdd} 13n {vdd} 13.1n {0} 43.6n {0} 43.7n {
 vdown5 down5 0 pwl(0 {0} 3n {0} 3.1n {vdd} 13n {vdd} 13.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63.6n {0} 63.7n {vdd} 73n {vdd} 73.1n {0} 83n {0} 83.1n {vdd} 93n {vdd} 93.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
 vdown6 down6 0 pwl(0 {0} 3n {0} 3.1n {vdd} 13n {vdd} 13.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 83n {0} 83.1n {vdd} 93n {vdd} 93.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 143.6n {0} 143.7n {vdd} 153n {vdd} 153.1n {0})
 vdown7 down7 0 pwl(0 {0} 3n {0} 3.1n {vdd} 13n {vdd} 13.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 83n {0} 83.1n {vdd} 93n {vdd} 93.1n {0} 103.6n {0} 103.7n {vdd} 113n {vdd} 113.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
-
 
 xdut cnv q1 q2 q3 q4 q5 q6 q7 up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdd_dut vss dac_decoder
@@ -99,74 +99,77 @@ xp7 sel_b7 tap pload
 cw7 sel7 0 10f
 cwb7 sel_b7 0 10f
 
+* Sum of the selects, one line high gives vdd
+bselected selected 0 v=v(sel0)+v(sel1)+v(sel2)+v(sel3)+v(sel4)+v(sel5)+v(sel6)+v(sel7)
+
 * Per cycle: completion to select, cnv falling to release, edges and double selects
 .meas tran select0 trig v(down1) val='vdd/2' rise=1 td=0n targ v(sel0) val='vdd/2' rise=1 td=0n
 .meas tran release0 trig v(cnv) val='vdd/2' fall=1 td=0n targ v(sel0) val='vdd/2' fall=1 td=0n
 .meas tran release_b0 trig v(cnv) val='vdd/2' fall=1 td=0n targ v(sel_b0) val='vdd/2' rise=1 td=0n
 .meas tran rise0 trig v(sel0) val='0.1*vdd' rise=1 td=0n targ v(sel0) val='0.9*vdd' rise=1 td=0n
 .meas tran fall_b0 trig v(sel_b0) val='0.9*vdd' fall=1 td=0n targ v(sel_b0) val='0.1*vdd' fall=1 td=0n
-.meas tran selected0 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=0n to=20n
+.meas tran selected0 max v(selected) from=0n to=20n
 .meas tran level0 find v(sel0) at=10n
 .meas tran select1 trig v(up7) val='vdd/2' rise=1 td=20n targ v(sel7) val='vdd/2' rise=1 td=20n
 .meas tran release1 trig v(cnv) val='vdd/2' fall=1 td=20n targ v(sel7) val='vdd/2' fall=1 td=20n
 .meas tran release_b1 trig v(cnv) val='vdd/2' fall=1 td=20n targ v(sel_b7) val='vdd/2' rise=1 td=20n
 .meas tran rise1 trig v(sel7) val='0.1*vdd' rise=1 td=20n targ v(sel7) val='0.9*vdd' rise=1 td=20n
 .meas tran fall_b1 trig v(sel_b7) val='0.9*vdd' fall=1 td=20n targ v(sel_b7) val='0.1*vdd' fall=1 td=20n
-.meas tran selected1 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=20n to=40n
+.meas tran selected1 max v(selected) from=20n to=40n
 .meas tran level1 find v(sel7) at=30n
 .meas tran select2 trig v(down4) val='vdd/2' rise=1 td=40n targ v(sel3) val='vdd/2' rise=1 td=40n
 .meas tran release2 trig v(cnv) val='vdd/2' fall=1 td=40n targ v(sel3) val='vdd/2' fall=1 td=40n
 .meas tran release_b2 trig v(cnv) val='vdd/2' fall=1 td=40n targ v(sel_b3) val='vdd/2' rise=1 td=40n
 .meas tran rise2 trig v(sel3) val='0.1*vdd' rise=1 td=40n targ v(sel3) val='0.9*vdd' rise=1 td=40n
 .meas tran fall_b2 trig v(sel_b3) val='0.9*vdd' fall=1 td=40n targ v(sel_b3) val='0.1*vdd' fall=1 td=40n
-.meas tran selected2 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=40n to=60n
+.meas tran selected2 max v(selected) from=40n to=60n
 .meas tran level2 find v(sel3) at=50n
 .meas tran select3 trig v(down5) val='vdd/2' rise=1 td=60n targ v(sel4) val='vdd/2' rise=1 td=60n
 .meas tran release3 trig v(cnv) val='vdd/2' fall=1 td=60n targ v(sel4) val='vdd/2' fall=1 td=60n
 .meas tran release_b3 trig v(cnv) val='vdd/2' fall=1 td=60n targ v(sel_b4) val='vdd/2' rise=1 td=60n
 .meas tran rise3 trig v(sel4) val='0.1*vdd' rise=1 td=60n targ v(sel4) val='0.9*vdd' rise=1 td=60n
 .meas tran fall_b3 trig v(sel_b4) val='0.9*vdd' fall=1 td=60n targ v(sel_b4) val='0.1*vdd' fall=1 td=60n
-.meas tran selected3 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=60n to=80n
+.meas tran selected3 max v(selected) from=60n to=80n
 .meas tran level3 find v(sel4) at=70n
 .meas tran select4 trig v(down2) val='vdd/2' rise=1 td=80n targ v(sel1) val='vdd/2' rise=1 td=80n
 .meas tran release4 trig v(cnv) val='vdd/2' fall=1 td=80n targ v(sel1) val='vdd/2' fall=1 td=80n
 .meas tran release_b4 trig v(cnv) val='vdd/2' fall=1 td=80n targ v(sel_b1) val='vdd/2' rise=1 td=80n
 .meas tran rise4 trig v(sel1) val='0.1*vdd' rise=1 td=80n targ v(sel1) val='0.9*vdd' rise=1 td=80n
 .meas tran fall_b4 trig v(sel_b1) val='0.9*vdd' fall=1 td=80n targ v(sel_b1) val='0.1*vdd' fall=1 td=80n
-.meas tran selected4 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=80n to=100n
+.meas tran selected4 max v(selected) from=80n to=100n
 .meas tran level4 find v(sel1) at=90n
 .meas tran select5 trig v(down7) val='vdd/2' rise=1 td=100n targ v(sel6) val='vdd/2' rise=1 td=100n
 .meas tran release5 trig v(cnv) val='vdd/2' fall=1 td=100n targ v(sel6) val='vdd/2' fall=1 td=100n
 .meas tran release_b5 trig v(cnv) val='vdd/2' fall=1 td=100n targ v(sel_b6) val='vdd/2' rise=1 td=100n
 .meas tran rise5 trig v(sel6) val='0.1*vdd' rise=1 td=100n targ v(sel6) val='0.9*vdd' rise=1 td=100n
 .meas tran fall_b5 trig v(sel_b6) val='0.9*vdd' fall=1 td=100n targ v(sel_b6) val='0.1*vdd' fall=1 td=100n
-.meas tran selected5 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=100n to=120n
+.meas tran selected5 max v(selected) from=100n to=120n
 .meas tran level5 find v(sel6) at=110n
 .meas tran select6 trig v(down3) val='vdd/2' rise=1 td=120n targ v(sel2) val='vdd/2' rise=1 td=120n
 .meas tran release6 trig v(cnv) val='vdd/2' fall=1 td=120n targ v(sel2) val='vdd/2' fall=1 td=120n
 .meas tran release_b6 trig v(cnv) val='vdd/2' fall=1 td=120n targ v(sel_b2) val='vdd/2' rise=1 td=120n
 .meas tran rise6 trig v(sel2) val='0.1*vdd' rise=1 td=120n targ v(sel2) val='0.9*vdd' rise=1 td=120n
 .meas tran fall_b6 trig v(sel_b2) val='0.9*vdd' fall=1 td=120n targ v(sel_b2) val='0.1*vdd' fall=1 td=120n
-.meas tran selected6 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=120n to=140n
+.meas tran selected6 max v(selected) from=120n to=140n
 .meas tran level6 find v(sel2) at=130n
 .meas tran select7 trig v(down6) val='vdd/2' rise=1 td=140n targ v(sel5) val='vdd/2' rise=1 td=140n
 .meas tran release7 trig v(cnv) val='vdd/2' fall=1 td=140n targ v(sel5) val='vdd/2' fall=1 td=140n
 .meas tran release_b7 trig v(cnv) val='vdd/2' fall=1 td=140n targ v(sel_b5) val='vdd/2' rise=1 td=140n
 .meas tran rise7 trig v(sel5) val='0.1*vdd' rise=1 td=140n targ v(sel5) val='0.9*vdd' rise=1 td=140n
 .meas tran fall_b7 trig v(sel_b5) val='0.9*vdd' fall=1 td=140n targ v(sel_b5) val='0.1*vdd' fall=1 td=140n
-.meas tran selected7 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=140n to=160n
+.meas tran selected7 max v(selected) from=140n to=160n
 .meas tran level7 find v(sel5) at=150n
 .meas tran fallback8 trig v(cnv) val='vdd/2' rise=1 td=160n targ v(sel3) val='vdd/2' rise=1 td=160n
 .meas tran release8 trig v(cnv) val='vdd/2' fall=1 td=160n targ v(sel3) val='vdd/2' fall=1 td=160n
 .meas tran release_b8 trig v(cnv) val='vdd/2' fall=1 td=160n targ v(sel_b3) val='vdd/2' rise=1 td=160n
 .meas tran rise8 trig v(sel3) val='0.1*vdd' rise=1 td=160n targ v(sel3) val='0.9*vdd' rise=1 td=160n
 .meas tran fall_b8 trig v(sel_b3) val='0.9*vdd' fall=1 td=160n targ v(sel_b3) val='0.1*vdd' fall=1 td=160n
-.meas tran selected8 max par('v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7)') from=160n to=180n
+.meas tran selected8 max v(selected) from=160n to=180n
 .meas tran level8 find v(sel3) at=170n
 
 .control
 set num_threads=1
-save cnv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
+save selected cnv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
 + up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7
 tran 5p 180n
 .endc

@@ -1,11 +1,11 @@
-# ladder_dac draft: 64-unit res_high_po ladder, DAC and precharge gates, coarse lag replica
+# ladder_dac: 64-unit res_high_po ladder, DAC and precharge gates
 import sys
 sys.path.insert(0, sys.path[0] + "/..")
 from schematic_writer import Sch
 
 taps = [f"tap{a}" for a in range(4, 64, 4)]
 ports = (["vrefp", "vrefn", "vinp", "vinn", "trk", "trk_b"] + [f"sel{c}" for c in range(8)]
-         + [f"sel_b{c}" for c in range(8)] + ["dacp", "dacn"] + taps + ["lagp", "lagn", "vdd", "vss"])
+         + [f"sel_b{c}" for c in range(8)] + ["dacp", "dacn"] + taps + ["vdd", "vss"])
 s = Sch(ports, __file__)
 
 # ladder, tap a at vrefn + a x 7.8125 mV
@@ -36,13 +36,5 @@ for side in "pn":
     note = "W 50: 0.28 kOhm worst case at slow_cold (0.90 V)" if side == "p" else ""
     s.mos("nl", f"MP{side}n", f"dac{side}", "trk", f"vin{side}", "vss", 50, 0.15, note)
     s.mos("pl", f"MP{side}p", f"dac{side}", "trk_b", f"vin{side}", f"vin{side}", 50, 0.35)
-
-# lag replica for the coarse flash: a quarter of the precharge gate into a quarter of C_S
-s.text("Coarse lag replica: quarter-size precharge gate into a quarter of C_S, same time constant")
-for side in "pn":
-    note = "always on, matches the main path's RC lag" if side == "p" else ""
-    s.mos("nl", f"ML{side}n", f"lag{side}", "vdd", f"vin{side}", "vss", 12.5, 0.15, note)
-    s.mos("pl", f"ML{side}p", f"lag{side}", "vss", f"vin{side}", f"vin{side}", 12.5, 0.35)
-    s.cap(f"CL{side}", f"lag{side}", "vss", 7.7, 7.7, "125 fF, C_S / 4" if side == "p" else "")
 
 s.write(sys.argv[1])
