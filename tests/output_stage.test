@@ -7,7 +7,7 @@ set bench [file join [temporaryDirectory] output_stage_tb.vvp]
 # Compile and run the self-checking testbench
 test logic-1 {testbench compiles with the output stage} {
     exec iverilog -g2012 -Wall -s output_stage_tb -o $bench \
-        rtl/output_stage.sv tests/output_stage_tb.sv 2>@1
+        rtl/output_stage.sv benches/output_stage_tb.sv 2>@1
     file exists $bench
 } 1
 
