@@ -7,7 +7,7 @@ CELLS := comparator ladder_dac sampler residue_amp bias clock_gen dac_decoder
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim clean
+.PHONY: all netlists test unit signoff sim clean schematics switch-ron
 
 all: netlists rtl
 
@@ -54,3 +54,4 @@ schematics:
 	    cell=$$(basename $$draft .py); \
 	    python3 $$draft xschem/$$cell.sch || exit 1; \
 	done
+

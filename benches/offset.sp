@@ -2,6 +2,9 @@ Coulisse offset: fine comparator f12 (k = 4) through the real front end, slow ra
 * The ladder, sampler, residue amplifier and bias are the converter's own. The input is sampled once
 * at 15 ns with x = 0 and then ramped through the precharge gates, so the top plates follow it as they
 * do in conversion. f12 fires every 20 ns; the first cycle it reads 1 gives the threshold.
+* fine_offset_lsb is f12's own offset, taken between its input and reference pins at the trip and
+* divided by the nominal gain of 4, so the amplifier's offset is left out of it. front_end_offset_lsb
+* is the whole threshold error at the converter input, amplifier offset and gain included.
 * The other fourteen fine comparators sit in reset as a load, so their kickback is not included.
 
 * supplies and references through 20 Ohm
@@ -11,10 +14,10 @@ Vrn vrn_src 0 {vrefn}
 Rrp vrp_src vrefp 20
 Rrn vrn_src vrefn 20
 
-* ramp of the differential input from -3.25 to -4.75 LSB between 20 ns and 1220 ns
+* ramp of the differential input from -2.5 to -5.5 LSB between 20 ns and 1220 ns
 .param h = '1/128'
-Vinp vinp_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}-3.25*h' 1220n '{vcm}-4.75*h')
-Vinn vinn_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}+3.25*h' 1220n '{vcm}+4.75*h')
+Vinp vinp_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}-2.5*h' 1220n '{vcm}-5.5*h')
+Vinn vinn_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}+2.5*h' 1220n '{vcm}+5.5*h')
 Rinp vinp_src vinp 200
 Rinn vinn_src vinn 200
 
@@ -63,7 +66,7 @@ Cwt48 tap48 0 15f
 
 .csparam vdd_v = 'vdd'
 .option klu
-.save v(q12) v(fclk)
+.save v(q12) v(fclk) v(outp) v(outn) v(tap48) v(tap16)
 .tran 0.1n 1230n
 
 .control
@@ -74,9 +77,17 @@ let half = vdd_v/2
 * first decision that reads 1, taken 5 ns after each fine clock edge
 let n = 0
 let found = 0
+let dprev = 0
+let dnow = 0
 while n < 60
+  let tedge = 30e-9 + n*20e-9 - 0.2e-9
   let tread = 30e-9 + n*20e-9 + 5e-9
+  meas tran op find v(outp) at=$&tedge
+  meas tran on find v(outn) at=$&tedge
+  meas tran rp find v(tap48) at=$&tedge
+  meas tran rn find v(tap16) at=$&tedge
   meas tran qv find v(q12) at=$&tread
+  let dnow = (op - on) - (rp - rn)
   if n eq 0
     if qv gt half
       let found = -1
@@ -86,14 +97,18 @@ while n < 60
     if qv gt half
       let found = 1
       let ttrip = 30e-9 + n*20e-9
+      let dtrip = (dprev + dnow)/2
     end
   end
+  let dprev = dnow
   let n = n + 1
 end
 if found eq 1
-  let x_trip = -3.25 - 1.5*(ttrip - 20e-9)/1200e-9
-  let fine_offset_lsb = -x_trip - 4
+  let fine_offset_lsb = dtrip/(4/64)
+  let x_trip = -2.5 - 3*(ttrip - 20e-9)/1200e-9
+  let front_end_offset_lsb = -x_trip - 4
   echo "fine_offset_lsb = $&fine_offset_lsb"
+  echo "front_end_offset_lsb = $&front_end_offset_lsb"
 else
   echo "f12 threshold outside the ramp, no figure"
 end

@@ -17,6 +17,14 @@ test logic-2 {every vector gives its code, bubbles, clamps and reset included} {
     list [figure $output checks] [figure $output failures] [figure $output unknown_outputs]
 } {158 0 0}
 
+# Run the logic bench as signoff does
+test logic-3 {logic bench passes the testbench figures on} {
+    set env(SIGNOFF_DIR) [temporaryDirectory]
+    set output [exec tclsh scripts/logic_bench.tcl]
+    unset env(SIGNOFF_DIR)
+    list [figure $output checks] [figure $output failures] [figure $output unknown_outputs]
+} {158 0 0}
+
 # Build the d_cosim wrapper and run it under ngspice
 test cosim-1 {wrapper builds for ivlng} {
     exec make -s -f rtl/rtl.mk rtl 2>@1

@@ -15,3 +15,12 @@ In an ngspice ``.control`` block, ``>`` redirects output to a file, so
 With ``.tran 10p``, ngspice kept every step at 10 ps and one conversion took about 30 s
 of CPU. The decks now use a 0.1 ns step bound (0.05 ns in the ladder deck) and save only
 the nodes a figure needs, which gives about 5 s a conversion.
+
+``xschem make_symbol`` orders a symbol's pins by direction, and once a .sym lies beside
+the .sch the netlister takes the .subckt port order from it. For the comparator this moved
+clk to the end of the port list. The project therefore keeps no generated .sym files, and
+the port order comes from the order of the pin instances in each schematic.
+
+A plain ngspice run gave bias currents 3 to 8 % off the signoff runs unless it used the
+same compatibility setting (``set ngbehavior=hsa``), so characterisation decks that are
+compared with signoff figures must set it.

@@ -1,0 +1,14 @@
+Fine comparator offset from the gate RC
+=======================================
+
+Seen in ``signoff sim signoff/coulisse.toml offset --corner tt`` (30 fixed seeds, schematic).
+
+f12's own threshold spreads by 0.33 LSB sigma at the input (about 21 mV at its pins), where
+the pair area alone predicts about 5 mV. The 10 kOhm gate resistors (res_high_po, 0.35 um
+wide, 9.1 um long) and 20 fF gate capacitors mismatch by a few percent, so the 0.3 V common
+kick of the tail edge lands unequally on the two pairs and becomes offset. The first version
+of the bench also folded the residue amplifier's offset into the figure; it now takes the
+comparator's own trip point between its pins and prints the whole front end apart.
+
+Not fixed yet. Wider resistors (res_high_po_1p41) and larger gate capacitors would cut the
+mismatch, at the cost of a slower coarse path; the row stays in ``signoff/pending``.
