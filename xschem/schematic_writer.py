@@ -49,6 +49,12 @@ class Sch:
         self.lab(x, y - 30, p); self.lab(x, y + 30, m); self.lab(x - 20, y, b)
         if note:
             self.lines.append(f"T {{{note}}} {x+40} {y+40} 0 0 0.15 0.15 {{}}")
+    def string(self, prefix, top, bottom, count, L, note="", model="res_high_po_5p73"):
+        # units in series, inner nets named prefix1, prefix2, ...
+        for i in range(count):
+            upper = top if i == 0 else f"{prefix.lower()}{i}"
+            lower = bottom if i == count - 1 else f"{prefix.lower()}{i+1}"
+            self.res(f"{prefix}{i+1}", upper, lower, "vss", L, note if i == 0 else "", model)
     def cap(self, name, top, bot, W, L, note=""):
         x, y = self.place()
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={W} L={L} MF=1 spiceprefix=X}}")

@@ -33,10 +33,7 @@ s.text("Beta multiplier, K = 4, gm of M1 equal to 1/R_B")
 s.mos("nl", "M1", "nbias", "nbias", "vss", "vss", P["ref_W"], P["ref_L"], "diode, reference for every tail")
 s.mos("nl", "M2", "cascode", "nbias", "degen", "vss", 4 * P["ref_W"], P["ref_L"], "K = 4", 4)
 s.mos("nl", "M3", "pcas", "vcma", "cascode", "vss", P["ncascode_W"], P["ncascode_L"], "cascode from vcma, holds M2 drain against supply")
-for i in range(P["rb_ser"]):
-    top = "degen" if i == 0 else f"rb{i}"
-    bottom = "vss" if i == P["rb_ser"] - 1 else f"rb{i+1}"
-    s.res(f"RB{i+1}", top, bottom, "vss", P["unit_L"], "R_B, same unit strip as the amplifier" if i == 0 else "", UNIT)
+s.string("RB", "degen", "vss", P["rb_ser"], P["unit_L"], "R_B, same unit strip as the amplifier", UNIT)
 
 # cascoded PMOS mirror
 s.text("Cascoded PMOS mirror, cascode gates I R_C below pgate")
@@ -44,10 +41,7 @@ s.mos("pl", "M5", "mid5", "pgate", "vdd", "vdd", P["mirror_W"], P["mirror_L"], "
 s.mos("pl", "M11", "pgate", "pcas", "mid5", "vdd", P["cascode_W"], P["cascode_L"], "cascode, wide for a small overdrive")
 s.mos("pl", "M4", "mid4", "pgate", "vdd", "vdd", P["mirror_W"], P["mirror_L"], "matched to M5")
 s.mos("pl", "M12", "nbias", "pcas", "mid4", "vdd", P["cascode_W"], P["cascode_L"], "holds M4 drain against supply, L 2 for gain")
-for i in range(P["rc_ser"]):
-    top = "pgate" if i == 0 else f"rc{i}"
-    bottom = "pcas" if i == P["rc_ser"] - 1 else f"rc{i+1}"
-    s.res(f"RC{i+1}", top, bottom, "vss", P["unit_L"], "R_C, I R_C tracks the mirror overdrive" if i == 0 else "", UNIT)
+s.string("RC", "pgate", "pcas", P["rc_ser"], P["unit_L"], "R_C, I R_C tracks the mirror overdrive", UNIT)
 
 # start-up
 s.text("Start-up: pulls pgate down only while nbias is low")
@@ -59,10 +53,7 @@ s.mos("n", "M8", "pgate", "detect", "vss", "vss", P["start_W"], P["start_L"], "s
 s.text("Input common mode vcma = Vgs of M10 + I R_X, decoupled")
 s.mos("pl", "M9", "mid9", "pgate", "vdd", "vdd", P["mirror_W"], P["mirror_L"], "copy of the core current")
 s.mos("pl", "M13", "vcma", "pcas", "mid9", "vdd", P["cascode_W"], P["cascode_L"], "matched to M12")
-for i in range(P["rx_ser"]):
-    top = "vcma" if i == 0 else f"rx{i}"
-    bottom = "level" if i == P["rx_ser"] - 1 else f"rx{i+1}"
-    s.res(f"RX{i+1}", top, bottom, "vss", P["unit_L"], "R_X, tail headroom" if i == 0 else "", UNIT)
+s.string("RX", "vcma", "level", P["rx_ser"], P["unit_L"], "R_X, tail headroom", UNIT)
 s.mos("nl", "M10", "level", "level", "vss", "vss", P["level_W"], P["level_L"], "diode, W sets vcma with R_X")
 s.cap("C1", "vcma", "vss", P["decap"], P["decap"], "decoupling for the top-plate reset")
 
