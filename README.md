@@ -70,7 +70,7 @@ Build everything from source, run the script tests and sign off every configurat
 One conversion of the whole converter, with the output stage co-simulated, takes about
 10 s of CPU at tt on its own (`make sim`: 11 min 36 s for 68 conversions) and 11.6 to
 12.2 s at each corner while eight runs share the machine. The whole `signoff run` took
-29 min 55 s of wall time and 149 CPU minutes on 8 cores. A CI run of `.ci/run` on a clean clone took 23 min 26 s of wall time
+29 min 55 s of wall time and 149 CPU minutes on 8 cores. A CI run of `.ci/run` on a clean clone took 22 min 37 s of wall time
 (`doc/results/ci.txt`).
 
 ## Layout of the repository
