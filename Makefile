@@ -7,7 +7,7 @@ CELLS := comparator ladder_dac sampler residue_amp bias clock_gen dac_decoder
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim clean schematics switch-ron
+.PHONY: all netlists test unit signoff sim clean switch-ron
 
 all: netlists rtl
 
@@ -22,17 +22,17 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 
 # Run the converter at the typical corner and print its codes and SNDR
-sim: netlists rtl
+sim: netlists rtl layout
 	signoff sim signoff/coulisse.toml sine --corner tt
 	@cat build/signoff/coulisse.sim.sine/spec/sine/tt/codes.log
 
 # Build everything, run the script tests, then sign off every configuration
-test: netlists rtl unit signoff
+test: netlists rtl layout unit signoff
 
 unit: rtl
 	tclsh tests/all.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -47,11 +47,77 @@ switch-ron:
 	ngspice -b benches/char/switch_ron.sp 2>&1 | grep -E '^(node_v|[01]\.[0-9]+ |.*_max_ohm)' > doc/results/switch_ron_slow_cold.txt
 	@cat doc/results/switch_ron_slow_cold.txt
 
-# Regenerate the schematics that are drawn from a device list
-DRAFTS := $(wildcard xschem/draft/*.py)
-schematics:
-	@for draft in $(DRAFTS); do \
-	    cell=$$(basename $$draft .py); \
-	    python3 $$draft xschem/$$cell.sch || exit 1; \
-	done
+# clock_gen phases at three corners, failures included
+.PHONY: clock-timing amp-settle
+clock-timing: netlists
+	@mkdir -p doc/results
+	-tclsh scripts/run_char.tcl benches/char/clock_gen_timing.sp tt slow_cold fast_hot > doc/results/clock_gen_timing.txt 2>&1
+	@cat doc/results/clock_gen_timing.txt
 
+# Residue amplifier settled gain at the fine decision instant, three corners
+amp-settle: netlists
+	@mkdir -p doc/results
+	-tclsh scripts/run_char.tcl benches/char/amp_settle.sp tt slow_cold fast_hot > doc/results/amp_settle.txt 2>&1
+	@cat doc/results/amp_settle.txt
+
+# Comparator threshold, preamplifier, current and decision time at four corners, then offset at five seeds
+COMPARATOR_DECKS := comparator_threshold comparator_decision comparator_input
+COMPARATOR_CORNERS := tt slow_cold fast_hot fast_hot_low_supply
+
+.PHONY: comparator-char
+comparator-char: netlists
+	@mkdir -p doc/results
+	@status=0; results=doc/results/comparator_char.txt; \
+	echo "Comparator cell, schematic, decks in benches/char, corners from benches/char/corners" > $$results; \
+	for corner in $(COMPARATOR_CORNERS); do \
+	    folder=build/char/comparator/$$corner; mkdir -p $$folder; \
+	    header=benches/char/corners/$$corner.spice; \
+	    temp=$$(sed -n 's/^\.temp //p' $$header); \
+	    vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' $$header); \
+	    grep -v '^\.temp\|^\.param vdd' $$header > $$folder/models.spice; \
+	    echo "" >> $$results; head -1 $$header | sed 's/^\* //' >> $$results; \
+	    for deck in $(COMPARATOR_DECKS); do \
+	        echo "comparator-char: $$deck at $$corner"; \
+	        sed -e "/^\.lib /r $$folder/models.spice" -e '/^\.lib /d' \
+	            -e "s/^\.temp .*/.temp $$temp/" -e "s/^\.param vdd=1.8/.param vdd=$$vdd/" \
+	            -e "s|build/xschem/|$(CURDIR)/build/xschem/|" benches/char/$$deck.sp > $$folder/$$deck.sp; \
+	        (cd $$folder && ngspice -b $$deck.sp > $$deck.log 2>&1) || status=1; \
+	        grep -E '^[a-z0-9_]+ = |never set|failed|Error|Timestep too small' $$folder/$$deck.log \
+	            | sed "s/^/  $$deck: /" >> $$results || status=1; \
+	    done; \
+	done; \
+	echo "" >> $$results; echo "Offset alone, tt_mm, 2.3 kOhm references" >> $$results; \
+	folder=build/char/comparator/mismatch; mkdir -p $$folder; \
+	for seed in 1 2 3 4 5; do \
+	    echo "comparator-char: comparator_offset seed $$seed"; \
+	    sed -e "s/^\.option seed=.*/.option seed=$$seed/" -e "s|build/xschem/|$(CURDIR)/build/xschem/|" \
+	        benches/char/comparator_offset.sp > $$folder/seed$$seed.sp; \
+	    (cd $$folder && ngspice -b seed$$seed.sp > seed$$seed.log 2>&1) || status=1; \
+	    grep -E '^offset_mv = |failed|Error' $$folder/seed$$seed.log | sed "s/^/  seed $$seed: /" >> $$results || status=1; \
+	done; \
+	cat $$results; exit $$status
+
+# Draw ladder_dac in Magic, then its picture for the documents
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_dac.tcl >magic.log 2>&1 </dev/null
+	@grep '^ladder_dac:' build/layout/magic.log
+	@test -s build/layout/ladder_dac.gds -a -s build/layout/ladder_dac.mag || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ladder_dac.gds doc/ladder_dac_layout.png
+
+# Effective coarse-to-main skew on a fast ramp at the extreme corners
+skew-run: netlists
+	@mkdir -p doc/results
+	@status=0; : > doc/results/skew.txt; \
+	for corner in slow_cold fast_hot; do \
+	    tclsh scripts/run_char.tcl benches/char/skew.sp $$corner >/dev/null || status=1; \
+	    echo "$$corner:" >> doc/results/skew.txt; \
+	    grep '^row' build/char/skew/$$corner/run.log >> doc/results/skew.txt; \
+	    tclsh scripts/skew.tcl build/char/skew/$$corner/run.log >> doc/results/skew.txt 2>&1 || status=1; \
+	done; cat doc/results/skew.txt; exit $$status

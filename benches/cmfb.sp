@@ -3,6 +3,21 @@ Residue amplifier common-mode loop
 * loadgate, opened here with alter, and the static output common mode
 * against cmref over r = -8..8 on a second copy driven at its inputs.
 
+* Front end of one fine comparator: a pair per input on its own tail from nbias.
+* Stands in for the comparator cell until its nbias port lands.
+.subckt fine_input inp inn refp refn nbias vdd vss
+xa inp_d inp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xb ref_d refp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xt1 tp nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
+xc inn_d inn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xd refn_d refn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
+xr1 inp_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+xr2 ref_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+xr3 inn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+xr4 refn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+.ends
+
 * supply and bias
 Vdd vdd 0 {vdd}
 Xbias nbias vcma vdd 0 bias
@@ -26,15 +41,30 @@ Rdacp tapp dacp 3.5k
 Rdacn tapn dacn 3.5k
 Xsampler dacp dacn resp resn vcma 0 vdd vdd 0 sampler
 * The held charge puts the top plates at vcma. These 1 GOhm bench resistors
-* stand for it in the operating point, since switch leakage alone lets the
+* give the operating point that charge, since switch leakage alone lets the
 * plates drift to about 0.5 V. Their noise lies below 1 kHz.
 Rholdp resp vcma 1g
 Rholdn resn vcma 1g
 
-* amplifier under test, loaded by 15 comparator gates and wire (estimate)
+* amplifier under test, loaded by the fifteen fine comparators and wire
 Xamp resp resn outp outn cmref1 nbias vdd 0 residue_amp
-Cloadp outp 0 300f
-Cloadn outn 0 300f
+Cwp outp 0 30f
+Cwn outn 0 30f
+Xfa1 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa2 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa3 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa4 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa5 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa6 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa7 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa8 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa9 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa10 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa11 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa12 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa13 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa14 outp outn cmref1 cmref1 nbias vdd 0 fine_input
+Xfa15 outp outn cmref1 cmref1 nbias vdd 0 fine_input
 
 * Tian probe at the break
 Vprobe xamp.loadgate xamp.cmfb dc 0 ac 0
@@ -45,11 +75,43 @@ Vid vid 0 0
 Einp inp vcma vid 0 0.5
 Einn inn vcma vid 0 -0.5
 Xstatic inp inn soutp soutn cmref2 nbias vdd 0 residue_amp
-Cstaticp soutp 0 300f
-Cstaticn soutn 0 300f
+Cwsp soutp 0 30f
+Cwsn soutn 0 30f
+Xfb1 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb2 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb3 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb4 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb5 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb6 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb7 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb8 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb9 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb10 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb11 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb12 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb13 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb14 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+Xfb15 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
+
+* Start the solver near the held state, so the operating point converges by itself
+.nodeset v(resp)=1.0 v(resn)=1.0 v(outp)=1.1 v(outn)=1.1 v(soutp)=1.1 v(soutn)=1.1
++ v(xamp.cmfb)=1.0 v(xamp.loadgate)=1.0 v(xstatic.cmfb)=1.0 v(xstatic.loadgate)=1.0
++ v(xamp.mid)=1.1 v(xstatic.mid)=1.1 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
++ v(xstatic.sourcep)=0.3 v(xstatic.sourcen)=0.3 v(nbias)=0.67 v(vcma)=1.0
 
 .control
 set num_threads=1
+
+* operating point the figures start from
+op
+let cm_op = (v(outp) + v(outn))/2
+echo "op_output_cm_v = $&cm_op"
+echo "op_cmfb_v = $&v(xamp.cmfb)"
+echo "op_input_p_v = $&v(resp)"
+echo "op_input_n_v = $&v(resn)"
+echo "op_tail_v = $&v(xamp.sourcep)"
+echo "op_nbias_v = $&v(nbias)"
+echo "op_vcma_v = $&v(vcma)"
 
 * open the separator, the probe carries the loop
 alter @r.xamp.r1[resistance] = 1e12

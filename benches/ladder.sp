@@ -9,8 +9,9 @@ Vrn vrn_src 0 {vrefn}
 Rrp vrp_src vrefp 20
 Rrn vrn_src vrefn 20
 
-* inputs, in LSB, for conversions 2..9 (0 and 1 warm up); conversion m samples at 10 + 20m ns
-* and its input is set 7 ns before
+* inputs, in LSB, for conversions 2..9 (0 and 1 warm up); conversion m samples at 50 + 20m ns
+* and its input is set 7 ns before. The clock is held for the first 50 ns, so the idle values
+* of the ladder are read with the clock stopped.
 *   -31.9 and 31.9   end segments, largest tap distance from mid-scale
 *   -24.1, 23.9      just past a coarse threshold, one coarse step of DAC travel
 *   0.0              both inputs exactly on c4's threshold
@@ -18,25 +19,25 @@ Rrn vrn_src vrefn 20
 *   7.8, 7.9         mid-segment code 39 and the top of segment 4
 .param h = '1/128'
 .param x0 = -31.9  x1 = -24.1  x2 = 0.0  x3 = 4.01  x4 = 7.8  x5 = 7.9  x6 = 23.9  x7 = 31.9
-Vinp vinp_src 0 pwl(0 '{vcm}+h*x0' 63n '{vcm}+h*x0' 63.1n '{vcm}+h*x1' 83n '{vcm}+h*x1' 83.1n '{vcm}+h*x2'
-+ 103n '{vcm}+h*x2' 103.1n '{vcm}+h*x3' 123n '{vcm}+h*x3' 123.1n '{vcm}+h*x4' 143n '{vcm}+h*x4'
-+ 143.1n '{vcm}+h*x5' 163n '{vcm}+h*x5' 163.1n '{vcm}+h*x6' 183n '{vcm}+h*x6' 183.1n '{vcm}+h*x7')
-Vinn vinn_src 0 pwl(0 '{vcm}-h*x0' 63n '{vcm}-h*x0' 63.1n '{vcm}-h*x1' 83n '{vcm}-h*x1' 83.1n '{vcm}-h*x2'
-+ 103n '{vcm}-h*x2' 103.1n '{vcm}-h*x3' 123n '{vcm}-h*x3' 123.1n '{vcm}-h*x4' 143n '{vcm}-h*x4'
-+ 143.1n '{vcm}-h*x5' 163n '{vcm}-h*x5' 163.1n '{vcm}-h*x6' 183n '{vcm}-h*x6' 183.1n '{vcm}-h*x7')
+Vinp vinp_src 0 pwl(0 '{vcm}+h*x0' 103n '{vcm}+h*x0' 103.1n '{vcm}+h*x1' 123n '{vcm}+h*x1' 123.1n '{vcm}+h*x2'
++ 143n '{vcm}+h*x2' 143.1n '{vcm}+h*x3' 163n '{vcm}+h*x3' 163.1n '{vcm}+h*x4' 183n '{vcm}+h*x4'
++ 183.1n '{vcm}+h*x5' 203n '{vcm}+h*x5' 203.1n '{vcm}+h*x6' 223n '{vcm}+h*x6' 223.1n '{vcm}+h*x7')
+Vinn vinn_src 0 pwl(0 '{vcm}-h*x0' 103n '{vcm}-h*x0' 103.1n '{vcm}-h*x1' 123n '{vcm}-h*x1' 123.1n '{vcm}-h*x2'
++ 143n '{vcm}-h*x2' 143.1n '{vcm}-h*x3' 163n '{vcm}-h*x3' 163.1n '{vcm}-h*x4' 183n '{vcm}-h*x4'
++ 183.1n '{vcm}-h*x5' 203n '{vcm}-h*x5' 203.1n '{vcm}-h*x6' 223n '{vcm}-h*x6' 223.1n '{vcm}-h*x7')
 Rinp vinp_src vinp 200
 Rinn vinn_src vinn 200
 
 * clock: 0.1 ns edges through an inverter-sized driver, own supply
 Vdrv vdrv 0 {vdd}
-Vclk clk_src 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
+Vclk clk_src 0 pulse({vdd} 0 50n 0.1n 0.1n 9.9n 20n)
 XD1n clk_m clk_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1p clk_m clk_src vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2n clk clk_m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2p clk clk_m vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .csparam vdd_v = 'vdd'
-Vrstn rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
+Vrstn rst_n 0 pwl(0 0 65n 0 65.1n {vdd})
 
 Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 coulisse
 
@@ -50,7 +51,7 @@ Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 c
 + v(xadc.xcore.up7) v(xadc.xcore.down1) v(xadc.xcore.down2) v(xadc.xcore.down3) v(xadc.xcore.down4)
 + v(xadc.xcore.down5) v(xadc.xcore.down6) v(xadc.xcore.down7) v(xadc.xcore.dacp) v(xadc.xcore.dacn)
 + v(xadc.xcore.fclk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 0.05n 230n
+.tran 0.05n 270n
 
 .control
 set num_threads=1
@@ -59,14 +60,17 @@ let lsb = 1/64
 let half = vdd_v/2
 let dac_worst = 0
 let mid_worst = 0
+
+* idle values with the clock stopped
+let trest = 45e-9
+meas tran mid_rest find v(xadc.xcore.tap32) at=$&trest
+let mid_rest_v = mid_rest
+echo "tap32_idle_v = $&mid_rest_v"
+
 let m = 2
 while m < 10
-  let tclk = 10e-9 + m*20e-9
+  let tclk = 50e-9 + m*20e-9
   let tend = tclk + 9e-9
-
-  * rest values just before the sampling instant
-  let trest = tclk
-  meas tran mid_rest find v(xadc.xcore.tap32) at=$&trest
 
   * selected DAC level, from the select lines mid-conversion
   let tsel = tclk + 6e-9
@@ -127,7 +131,7 @@ while m < 10
   * midpoint at the fine decision instant
   meas tran tfine when v(xadc.xcore.fclk)=$&half rise=1 td=$&tclk
   meas tran mid_f find v(xadc.xcore.tap32) at=$&tfine
-  let mid_err = abs(mid_f - mid_rest)/lsb
+  let mid_err = abs(mid_f - mid_rest_v)/lsb
   if mid_err gt mid_worst
     let mid_worst = mid_err
   end

@@ -3,6 +3,21 @@ Sampler and residue amplifier noise in hold
 * noise comes from .noise in hold and the sampled kT/C is added by hand.
 * Both are referred to the converter's differential input.
 
+* Front end of one fine comparator: a pair per input on its own tail from nbias.
+* Stands in for the comparator cell until its nbias port lands.
+.subckt fine_input inp inn refp refn nbias vdd vss
+xa inp_d inp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xb ref_d refp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xt1 tp nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
+xc inn_d inn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xd refn_d refn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
+xr1 inp_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+xr2 ref_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+xr3 inn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+xr4 refn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+.ends
+
 * supply and bias
 Vdd vdd 0 {vdd}
 Xbias nbias vcma vdd 0 bias
@@ -21,16 +36,36 @@ Vtapn tapn 0 {vcm}
 Rdacp tapp dacp 3.5k
 Rdacn tapn dacn 3.5k
 
-* sampler in hold, amplifier with 15 comparator gates and wire (estimate)
+* sampler in hold, amplifier loaded by the fifteen fine comparators and wire
 Xsampler dacp dacn resp resn vcma 0 vdd vdd 0 sampler
 * The held charge puts the top plates at vcma. These 1 GOhm bench resistors
-* stand for it in the operating point, since switch leakage alone lets the
+* give the operating point that charge, since switch leakage alone lets the
 * plates drift to about 0.5 V. Their noise lies below 1 kHz.
 Rholdp resp vcma 1g
 Rholdn resn vcma 1g
 Xamp resp resn outp outn cmref nbias vdd 0 residue_amp
-Cloadp outp 0 300f
-Cloadn outn 0 300f
+Cwp outp 0 30f
+Cwn outn 0 30f
+Xf1 outp outn cmref cmref nbias vdd 0 fine_input
+Xf2 outp outn cmref cmref nbias vdd 0 fine_input
+Xf3 outp outn cmref cmref nbias vdd 0 fine_input
+Xf4 outp outn cmref cmref nbias vdd 0 fine_input
+Xf5 outp outn cmref cmref nbias vdd 0 fine_input
+Xf6 outp outn cmref cmref nbias vdd 0 fine_input
+Xf7 outp outn cmref cmref nbias vdd 0 fine_input
+Xf8 outp outn cmref cmref nbias vdd 0 fine_input
+Xf9 outp outn cmref cmref nbias vdd 0 fine_input
+Xf10 outp outn cmref cmref nbias vdd 0 fine_input
+Xf11 outp outn cmref cmref nbias vdd 0 fine_input
+Xf12 outp outn cmref cmref nbias vdd 0 fine_input
+Xf13 outp outn cmref cmref nbias vdd 0 fine_input
+Xf14 outp outn cmref cmref nbias vdd 0 fine_input
+Xf15 outp outn cmref cmref nbias vdd 0 fine_input
+
+* Start the solver near the held state, so the operating point converges by itself
+.nodeset v(resp)=1.0 v(resn)=1.0 v(outp)=1.1 v(outn)=1.1 v(xamp.cmfb)=1.0
++ v(xamp.loadgate)=1.0 v(xamp.mid)=1.1 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
++ v(nbias)=0.67 v(vcma)=1.0
 
 * temperature for kT/C
 Btemp temp 0 v=temper
@@ -39,6 +74,13 @@ Btemp temp 0 v=temper
 set num_threads=1
 op
 let kelvin = v(temp) + 273.15
+let cm_op = (v(outp) + v(outn))/2
+echo "op_output_cm_v = $&cm_op"
+echo "op_cmfb_v = $&v(xamp.cmfb)"
+echo "op_input_p_v = $&v(resp)"
+echo "op_input_n_v = $&v(resn)"
+echo "op_tail_v = $&v(xamp.sourcep)"
+echo "op_vcma_v = $&v(vcma)"
 
 * gain and top-plate attenuation at 1 MHz
 ac lin 1 1meg 1meg

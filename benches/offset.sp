@@ -42,21 +42,21 @@ Xsampler dacp dacn resp resn vcma rst rst_b vdd 0 sampler
 Xamp resp resn outp outn tap32 nbias vdd 0 residue_amp
 
 * f12 and the rest of the fine bank as its load
-Xf1 0 outp outn tap4 tap60 q1 qb1 up1 dn1 vdd 0 comparator
-Xf2 0 outp outn tap8 tap56 q2 qb2 up2 dn2 vdd 0 comparator
-Xf3 0 outp outn tap12 tap52 q3 qb3 up3 dn3 vdd 0 comparator
-Xf4 0 outp outn tap16 tap48 q4 qb4 up4 dn4 vdd 0 comparator
-Xf5 0 outp outn tap20 tap44 q5 qb5 up5 dn5 vdd 0 comparator
-Xf6 0 outp outn tap24 tap40 q6 qb6 up6 dn6 vdd 0 comparator
-Xf7 0 outp outn tap28 tap36 q7 qb7 up7 dn7 vdd 0 comparator
-Xf8 0 outp outn tap32 tap32 q8 qb8 up8 dn8 vdd 0 comparator
-Xf9 0 outp outn tap36 tap28 q9 qb9 up9 dn9 vdd 0 comparator
-Xf10 0 outp outn tap40 tap24 q10 qb10 up10 dn10 vdd 0 comparator
-Xf11 0 outp outn tap44 tap20 q11 qb11 up11 dn11 vdd 0 comparator
-Xf12 fclk outp outn tap48 tap16 q12 qb12 up12 dn12 vdd 0 comparator
-Xf13 0 outp outn tap52 tap12 q13 qb13 up13 dn13 vdd 0 comparator
-Xf14 0 outp outn tap56 tap8 q14 qb14 up14 dn14 vdd 0 comparator
-Xf15 0 outp outn tap60 tap4 q15 qb15 up15 dn15 vdd 0 comparator
+Xf1 0 outp outn tap4 tap60 q1 qb1 up1 dn1 nbias vdd 0 comparator
+Xf2 0 outp outn tap8 tap56 q2 qb2 up2 dn2 nbias vdd 0 comparator
+Xf3 0 outp outn tap12 tap52 q3 qb3 up3 dn3 nbias vdd 0 comparator
+Xf4 0 outp outn tap16 tap48 q4 qb4 up4 dn4 nbias vdd 0 comparator
+Xf5 0 outp outn tap20 tap44 q5 qb5 up5 dn5 nbias vdd 0 comparator
+Xf6 0 outp outn tap24 tap40 q6 qb6 up6 dn6 nbias vdd 0 comparator
+Xf7 0 outp outn tap28 tap36 q7 qb7 up7 dn7 nbias vdd 0 comparator
+Xf8 0 outp outn tap32 tap32 q8 qb8 up8 dn8 nbias vdd 0 comparator
+Xf9 0 outp outn tap36 tap28 q9 qb9 up9 dn9 nbias vdd 0 comparator
+Xf10 0 outp outn tap40 tap24 q10 qb10 up10 dn10 nbias vdd 0 comparator
+Xf11 0 outp outn tap44 tap20 q11 qb11 up11 dn11 nbias vdd 0 comparator
+Xf12 fclk outp outn tap48 tap16 q12 qb12 up12 dn12 nbias vdd 0 comparator
+Xf13 0 outp outn tap52 tap12 q13 qb13 up13 dn13 nbias vdd 0 comparator
+Xf14 0 outp outn tap56 tap8 q14 qb14 up14 dn14 nbias vdd 0 comparator
+Xf15 0 outp outn tap60 tap4 q15 qb15 up15 dn15 nbias vdd 0 comparator
 
 * estimated wire loads
 Cwop outp 0 30f

@@ -13,36 +13,35 @@ Xamp resp resn outp outn tap32 nbias vdd vss residue_amp
 Xdecoder cnv coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdd vss dac_decoder
 
 * coarse flash c1..c7, threshold 8k - 32 LSB on taps 8k and 64 - 8k
-Xc1 cclk vinp vinn tap8 tap56 coarse0 coarse_b0 up1 down1 vdd vss comparator
-Xc2 cclk vinp vinn tap16 tap48 coarse1 coarse_b1 up2 down2 vdd vss comparator
-Xc3 cclk vinp vinn tap24 tap40 coarse2 coarse_b2 up3 down3 vdd vss comparator
-Xc4 cclk vinp vinn tap32 tap32 coarse3 coarse_b3 up4 down4 vdd vss comparator
-Xc5 cclk vinp vinn tap40 tap24 coarse4 coarse_b4 up5 down5 vdd vss comparator
-Xc6 cclk vinp vinn tap48 tap16 coarse5 coarse_b5 up6 down6 vdd vss comparator
-Xc7 cclk vinp vinn tap56 tap8 coarse6 coarse_b6 up7 down7 vdd vss comparator
+Xc1 cclk vinp vinn tap8 tap56 coarse0 coarse_b0 up1 down1 nbias vdd vss comparator
+Xc2 cclk vinp vinn tap16 tap48 coarse1 coarse_b1 up2 down2 nbias vdd vss comparator
+Xc3 cclk vinp vinn tap24 tap40 coarse2 coarse_b2 up3 down3 nbias vdd vss comparator
+Xc4 cclk vinp vinn tap32 tap32 coarse3 coarse_b3 up4 down4 nbias vdd vss comparator
+Xc5 cclk vinp vinn tap40 tap24 coarse4 coarse_b4 up5 down5 nbias vdd vss comparator
+Xc6 cclk vinp vinn tap48 tap16 coarse5 coarse_b5 up6 down6 nbias vdd vss comparator
+Xc7 cclk vinp vinn tap56 tap8 coarse6 coarse_b6 up7 down7 nbias vdd vss comparator
 
 * fine flash f-7..f7, threshold k x 62.5 mV at the amplifier output on taps 32 + 4k and 32 - 4k
-Xfm7 fclk outp outn tap4 tap60 fine0 fine_b0 fup0 fdown0 vdd vss comparator
-Xfm6 fclk outp outn tap8 tap56 fine1 fine_b1 fup1 fdown1 vdd vss comparator
-Xfm5 fclk outp outn tap12 tap52 fine2 fine_b2 fup2 fdown2 vdd vss comparator
-Xfm4 fclk outp outn tap16 tap48 fine3 fine_b3 fup3 fdown3 vdd vss comparator
-Xfm3 fclk outp outn tap20 tap44 fine4 fine_b4 fup4 fdown4 vdd vss comparator
-Xfm2 fclk outp outn tap24 tap40 fine5 fine_b5 fup5 fdown5 vdd vss comparator
-Xfm1 fclk outp outn tap28 tap36 fine6 fine_b6 fup6 fdown6 vdd vss comparator
-Xf0 fclk outp outn tap32 tap32 fine7 fine_b7 fup7 fdown7 vdd vss comparator
-Xf1 fclk outp outn tap36 tap28 fine8 fine_b8 fup8 fdown8 vdd vss comparator
-Xf2 fclk outp outn tap40 tap24 fine9 fine_b9 fup9 fdown9 vdd vss comparator
-Xf3 fclk outp outn tap44 tap20 fine10 fine_b10 fup10 fdown10 vdd vss comparator
-Xf4 fclk outp outn tap48 tap16 fine11 fine_b11 fup11 fdown11 vdd vss comparator
-Xf5 fclk outp outn tap52 tap12 fine12 fine_b12 fup12 fdown12 vdd vss comparator
-Xf6 fclk outp outn tap56 tap8 fine13 fine_b13 fup13 fdown13 vdd vss comparator
-Xf7 fclk outp outn tap60 tap4 fine14 fine_b14 fup14 fdown14 vdd vss comparator
+Xfm7 fclk outp outn tap4 tap60 fine0 fine_b0 fup0 fdown0 nbias vdd vss comparator
+Xfm6 fclk outp outn tap8 tap56 fine1 fine_b1 fup1 fdown1 nbias vdd vss comparator
+Xfm5 fclk outp outn tap12 tap52 fine2 fine_b2 fup2 fdown2 nbias vdd vss comparator
+Xfm4 fclk outp outn tap16 tap48 fine3 fine_b3 fup3 fdown3 nbias vdd vss comparator
+Xfm3 fclk outp outn tap20 tap44 fine4 fine_b4 fup4 fdown4 nbias vdd vss comparator
+Xfm2 fclk outp outn tap24 tap40 fine5 fine_b5 fup5 fdown5 nbias vdd vss comparator
+Xfm1 fclk outp outn tap28 tap36 fine6 fine_b6 fup6 fdown6 nbias vdd vss comparator
+Xf0 fclk outp outn tap32 tap32 fine7 fine_b7 fup7 fdown7 nbias vdd vss comparator
+Xf1 fclk outp outn tap36 tap28 fine8 fine_b8 fup8 fdown8 nbias vdd vss comparator
+Xf2 fclk outp outn tap40 tap24 fine9 fine_b9 fup9 fdown9 nbias vdd vss comparator
+Xf3 fclk outp outn tap44 tap20 fine10 fine_b10 fup10 fdown10 nbias vdd vss comparator
+Xf4 fclk outp outn tap48 tap16 fine11 fine_b11 fup11 fdown11 nbias vdd vss comparator
+Xf5 fclk outp outn tap52 tap12 fine12 fine_b12 fup12 fdown12 nbias vdd vss comparator
+Xf6 fclk outp outn tap56 tap8 fine13 fine_b13 fup13 fdown13 nbias vdd vss comparator
+Xf7 fclk outp outn tap60 tap4 fine14 fine_b14 fup14 fdown14 nbias vdd vss comparator
 
 * estimated wire loads, from the floorplan's route lengths at about 0.1 fF/um
+* The nets inside ladder_dac take their wiring from its extracted layout instead.
 Cw_vinp vinp vss 20f
 Cw_vinn vinn vss 20f
-Cw_dacp dacp vss 10f
-Cw_dacn dacn vss 10f
 Cw_resp resp vss 5f
 Cw_resn resn vss 5f
 Cw_outp outp vss 30f
@@ -51,43 +50,10 @@ Cw_vcma vcma vss 10f
 Cw_nbias nbias vss 10f
 Cw_rst rst vss 15f
 Cw_rst_b rst_b vss 15f
-Cw_trk trk vss 25f
-Cw_trk_b trk_b vss 25f
 Cw_cclk cclk vss 30f
 Cw_fclk fclk vss 50f
 Cw_cnv cnv vss 10f
 Cw_lclk lclk vss 10f
-Cw_tap4 tap4 vss 15f
-Cw_tap8 tap8 vss 15f
-Cw_tap12 tap12 vss 15f
-Cw_tap16 tap16 vss 15f
-Cw_tap20 tap20 vss 15f
-Cw_tap24 tap24 vss 15f
-Cw_tap28 tap28 vss 15f
-Cw_tap32 tap32 vss 15f
-Cw_tap36 tap36 vss 15f
-Cw_tap40 tap40 vss 15f
-Cw_tap44 tap44 vss 15f
-Cw_tap48 tap48 vss 15f
-Cw_tap52 tap52 vss 15f
-Cw_tap56 tap56 vss 15f
-Cw_tap60 tap60 vss 15f
-Cw_sel0 sel0 vss 15f
-Cw_sel_b0 sel_b0 vss 15f
-Cw_sel1 sel1 vss 15f
-Cw_sel_b1 sel_b1 vss 15f
-Cw_sel2 sel2 vss 15f
-Cw_sel_b2 sel_b2 vss 15f
-Cw_sel3 sel3 vss 15f
-Cw_sel_b3 sel_b3 vss 15f
-Cw_sel4 sel4 vss 15f
-Cw_sel_b4 sel_b4 vss 15f
-Cw_sel5 sel5 vss 15f
-Cw_sel_b5 sel_b5 vss 15f
-Cw_sel6 sel6 vss 15f
-Cw_sel_b6 sel_b6 vss 15f
-Cw_sel7 sel7 vss 15f
-Cw_sel_b7 sel_b7 vss 15f
 Cw_coarse0 coarse0 vss 8f
 Cw_up1 up1 vss 5f
 Cw_down1 down1 vss 5f

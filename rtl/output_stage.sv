@@ -1,6 +1,6 @@
 // Coulisse output stage
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module thermometer_count #(
     parameter int WIDTH = 7,

@@ -1,6 +1,8 @@
 // Output stage for d_cosim
 
-`timescale 1ns / 1ps
+// Resolve to 10 ps: ngspice can take back a rejected analog step after the shim has
+// advanced Icarus, and a step back within one tick is not an error.
+`timescale 1ns / 10ps
 
 // Give ngspice's d_cosim one input and one output vector, because Verilator's
 // vlnggen reorders ports. d_cosim maps the first node of each bracketed list

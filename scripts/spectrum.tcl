@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Coulisse SNDR from a code log
 
+package require math::fourier
 source [file join [file dirname [file normalize [info script]]] code_reader.tcl]
 
 namespace eval spectrum {
@@ -10,25 +11,11 @@ namespace eval spectrum {
 }
 
 # Return the power of every DFT bin 0..N-1
+# math::fourier takes the FFT at powers of two and the plain DFT otherwise.
 proc spectrum::bin_powers {samples} {
-    set count [llength $samples]
-    set pi [expr {acos(-1.0)}]
-    for {set m 0} {$m < $count} {incr m} {
-        lappend cosines [expr {cos(2.0 * $pi * $m / $count)}]
-        lappend sines [expr {sin(2.0 * $pi * $m / $count)}]
-    }
-
     set powers {}
-    for {set k 0} {$k < $count} {incr k} {
-        set real 0.0
-        set imaginary 0.0
-        set n 0
-        foreach value $samples {
-            set m [expr {($k * $n) % $count}]
-            set real [expr {$real + $value * [lindex $cosines $m]}]
-            set imaginary [expr {$imaginary - $value * [lindex $sines $m]}]
-            incr n
-        }
+    foreach bin [math::fourier::dft $samples] {
+        lassign $bin real imaginary
         lappend powers [expr {$real * $real + $imaginary * $imaginary}]
     }
     return $powers

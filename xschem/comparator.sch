@@ -13,36 +13,74 @@ C {opin.sym} 500 -400 0 0 {name=p6 lab=q}
 C {opin.sym} 600 -400 0 0 {name=p7 lab=qb}
 C {opin.sym} 700 -400 0 0 {name=p8 lab=up}
 C {opin.sym} 800 -400 0 0 {name=p9 lab=down}
-C {iopin.sym} 900 -400 0 0 {name=p10 lab=vdd}
-C {iopin.sym} 1000 -400 0 0 {name=p11 lab=vss}
+C {ipin.sym} 900 -400 0 0 {name=p10 lab=nbias}
+C {iopin.sym} 1000 -400 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 1100 -400 0 0 {name=p12 lab=vss}
+T {Preamplifier: inp against refp, inn against refn, drains cross-summed} -1700 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1500 400 0 0 {name=RLX L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -1500 370 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} -1500 430 0 0 {name=l202 lab=preamp_x}
+C {lab_pin.sym} -1520 400 0 0 {name=l203 lab=vss}
+T {load, 37 kOhm for a gain near 4.8, res_high_po like R_B so gm R_L tracks over corners} -1460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1100 400 0 0 {name=RLY L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {matched to RLX} -1060 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1100 370 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} -1100 430 0 0 {name=l205 lab=preamp_y}
+C {lab_pin.sym} -1120 400 0 0 {name=l206 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 600 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -1480 570 0 0 {name=l207 lab=preamp_x}
+C {lab_pin.sym} -1520 600 0 0 {name=l208 lab=cascode}
+C {lab_pin.sym} -1480 630 0 0 {name=l209 lab=sum_x}
+C {lab_pin.sym} -1480 600 0 0 {name=l210 lab=vss}
+T {cascode, L 0.5 for its gain, narrow so little kick reaches its gate node} -1460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 600 0 0 {name=MC2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MC1} -1060 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1080 570 0 0 {name=l211 lab=preamp_y}
+C {lab_pin.sym} -1120 600 0 0 {name=l212 lab=cascode}
+C {lab_pin.sym} -1080 630 0 0 {name=l213 lab=sum_y}
+C {lab_pin.sym} -1080 600 0 0 {name=l214 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1700 800 0 0 {name=MA1 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -1680 770 0 0 {name=l215 lab=sum_x}
+C {lab_pin.sym} -1720 800 0 0 {name=l216 lab=inp}
+C {lab_pin.sym} -1680 830 0 0 {name=l217 lab=tail_a}
+C {lab_pin.sym} -1680 800 0 0 {name=l218 lab=vss}
+T {pair, WL 15 um2 for about 1.3 mV sigma, weak inversion for gm/Id near 24} -1660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 800 0 0 {name=MA2 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MA1} -1460 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1480 770 0 0 {name=l219 lab=sum_y}
+C {lab_pin.sym} -1520 800 0 0 {name=l220 lab=refp}
+C {lab_pin.sym} -1480 830 0 0 {name=l221 lab=tail_a}
+C {lab_pin.sym} -1480 800 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 800 0 0 {name=MB1 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MA1} -1060 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1080 770 0 0 {name=l223 lab=sum_x}
+C {lab_pin.sym} -1120 800 0 0 {name=l224 lab=refn}
+C {lab_pin.sym} -1080 830 0 0 {name=l225 lab=tail_b}
+C {lab_pin.sym} -1080 800 0 0 {name=l226 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 800 0 0 {name=MB2 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MA1} -860 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} -880 770 0 0 {name=l227 lab=sum_y}
+C {lab_pin.sym} -920 800 0 0 {name=l228 lab=inn}
+C {lab_pin.sym} -880 830 0 0 {name=l229 lab=tail_b}
+C {lab_pin.sym} -880 800 0 0 {name=l230 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1600 1000 0 0 {name=MTA L=1 W=2.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -1580 970 0 0 {name=l231 lab=tail_a}
+C {lab_pin.sym} -1620 1000 0 0 {name=l232 lab=nbias}
+C {lab_pin.sym} -1580 1030 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} -1580 1000 0 0 {name=l234 lab=vss}
+T {tail, 0.6 x the bias diode, 11 uA at tt, L 1 like the diode} -1560 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 1000 0 0 {name=MTB L=1 W=2.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MTA} -960 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} -980 970 0 0 {name=l235 lab=tail_b}
+C {lab_pin.sym} -1020 1000 0 0 {name=l236 lab=nbias}
+C {lab_pin.sym} -980 1030 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} -980 1000 0 0 {name=l238 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 C {lab_pin.sym} 20 570 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 630 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
 T {clocked tail, W 2 slows the tail edge and so the kick} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 400 0 0 {name=M1 L=1 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
-C {lab_pin.sym} -380 370 0 0 {name=l5 lab=dp}
-C {lab_pin.sym} -420 400 0 0 {name=l6 lab=inp_g}
-C {lab_pin.sym} -380 430 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} -380 400 0 0 {name=l8 lab=vss}
-T {input pair, WL 6 um2: 5 mV sigma, 0.24 LSB at three sigma after the gain of 4} -340 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 400 0 0 {name=M2 L=1 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
-C {lab_pin.sym} -180 370 0 0 {name=l9 lab=dp}
-C {lab_pin.sym} -220 400 0 0 {name=l10 lab=refn_g}
-C {lab_pin.sym} -180 430 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} -180 400 0 0 {name=l12 lab=vss}
-T {reference pair, matched to the input pair} -140 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M3 L=1 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
-C {lab_pin.sym} 220 370 0 0 {name=l13 lab=dn}
-C {lab_pin.sym} 180 400 0 0 {name=l14 lab=inn_g}
-C {lab_pin.sym} 220 430 0 0 {name=l15 lab=tail}
-C {lab_pin.sym} 220 400 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M4 L=1 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
-C {lab_pin.sym} 420 370 0 0 {name=l17 lab=dn}
-C {lab_pin.sym} 380 400 0 0 {name=l18 lab=refp_g}
-C {lab_pin.sym} 420 430 0 0 {name=l19 lab=tail}
-C {lab_pin.sym} 420 400 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 C {lab_pin.sym} -280 170 0 0 {name=l21 lab=xp}
 C {lab_pin.sym} -320 200 0 0 {name=l22 lab=xn}
@@ -189,34 +227,69 @@ C {lab_pin.sym} 2720 870 0 0 {name=l129 lab=down}
 C {lab_pin.sym} 2680 900 0 0 {name=l130 lab=q}
 C {lab_pin.sym} 2720 930 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2720 900 0 0 {name=l132 lab=vss}
-T {Gate isolation: the same RC on all four gates, so the kick from the tail edge lands alike on both pairs and the ladder and amplifier see it filtered} -400 720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -400 800 0 0 {name=RG1 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -400 770 0 0 {name=l900 lab=inp}
-C {lab_pin.sym} -400 830 0 0 {name=l901 lab=inp_g}
-C {lab_pin.sym} -420 800 0 0 {name=l902 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 900 0 0 {name=CG1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 870 0 0 {name=l903 lab=inp_g}
-C {lab_pin.sym} -300 930 0 0 {name=l904 lab=vss}
-T {10 kOhm: 0.3 ns with the gate, about the main path's lag} -370 840 0 0 0.15 0.15 {}
-T {20 fF holds the gate against its own kick} -260 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -100 800 0 0 {name=RG2 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -100 770 0 0 {name=l905 lab=inn}
-C {lab_pin.sym} -100 830 0 0 {name=l906 lab=inn_g}
-C {lab_pin.sym} -120 800 0 0 {name=l907 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CG2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l908 lab=inn_g}
-C {lab_pin.sym} 0 930 0 0 {name=l909 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 800 0 0 {name=RG3 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 770 0 0 {name=l910 lab=refp}
-C {lab_pin.sym} 200 830 0 0 {name=l911 lab=refp_g}
-C {lab_pin.sym} 180 800 0 0 {name=l912 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CG3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l913 lab=refp_g}
-C {lab_pin.sym} 300 930 0 0 {name=l914 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 800 0 0 {name=RG4 L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 770 0 0 {name=l915 lab=refn}
-C {lab_pin.sym} 500 830 0 0 {name=l916 lab=refn_g}
-C {lab_pin.sym} 480 800 0 0 {name=l917 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CG4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l918 lab=refn_g}
-C {lab_pin.sym} 600 930 0 0 {name=l919 lab=vss}
+T {Bleed: PMOS sources carry part of the tail current, so the loads drop less at ff, 125 C} -2900 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2700 400 0 0 {name=MPX L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -2680 370 0 0 {name=l320 lab=vdd}
+C {lab_pin.sym} -2720 400 0 0 {name=l321 lab=pbias}
+C {lab_pin.sym} -2680 430 0 0 {name=l322 lab=preamp_x}
+C {lab_pin.sym} -2680 400 0 0 {name=l323 lab=vdd}
+T {long and wide, so its current mismatch stays below 1 mV at the input} -2660 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2300 400 0 0 {name=MPY L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MPX} -2260 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2280 370 0 0 {name=l324 lab=vdd}
+C {lab_pin.sym} -2320 400 0 0 {name=l325 lab=pbias}
+C {lab_pin.sym} -2280 430 0 0 {name=l326 lab=preamp_y}
+C {lab_pin.sym} -2280 400 0 0 {name=l327 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -2700 700 0 0 {name=MPR L=2 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -2680 670 0 0 {name=l328 lab=vdd}
+C {lab_pin.sym} -2720 700 0 0 {name=l329 lab=pbias}
+C {lab_pin.sym} -2680 730 0 0 {name=l330 lab=pbias}
+C {lab_pin.sym} -2680 700 0 0 {name=l331 lab=vdd}
+T {diode, matched to the bleed devices} -2660 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -2700 1000 0 0 {name=MTP L=2 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -2680 970 0 0 {name=l332 lab=pbias}
+C {lab_pin.sym} -2720 1000 0 0 {name=l333 lab=nbias}
+C {lab_pin.sym} -2680 1030 0 0 {name=l334 lab=vss}
+C {lab_pin.sym} -2680 1000 0 0 {name=l335 lab=vss}
+T {1 uA into the diode, 3.4 uA a side, about 0.3 of the tail} -2660 990 0 0 0.2 0.2 {}
+T {Clamp: far from its threshold the loaded side would leave its cascode in triode and pass the latch kick} -2900 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2700 1400 0 0 {name=MD1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -2680 1370 0 0 {name=l340 lab=preamp_x}
+C {lab_pin.sym} -2720 1400 0 0 {name=l341 lab=preamp_y}
+C {lab_pin.sym} -2680 1430 0 0 {name=l342 lab=preamp_y}
+C {lab_pin.sym} -2680 1400 0 0 {name=l343 lab=preamp_x}
+T {minimum size, body on its source, holds the outputs within about 0.6 V} -2660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2300 1400 0 0 {name=MD2 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to MD1} -2260 1390 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2280 1370 0 0 {name=l344 lab=preamp_y}
+C {lab_pin.sym} -2320 1400 0 0 {name=l345 lab=preamp_x}
+C {lab_pin.sym} -2280 1430 0 0 {name=l346 lab=preamp_x}
+C {lab_pin.sym} -2280 1400 0 0 {name=l347 lab=preamp_y}
+T {Cascode bias: a drop below vdd that follows I R, so the pairs keep headroom at 1.35 V inputs} -1700 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1500 1200 0 0 {name=RC L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -1500 1170 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} -1500 1230 0 0 {name=l301 lab=cascode}
+C {lab_pin.sym} -1520 1200 0 0 {name=l302 lab=vss}
+T {25 kOhm at 1 uA, 30 mV below vdd at tt} -1460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 1200 0 0 {name=MTC L=2 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -1080 1170 0 0 {name=l303 lab=cascode}
+C {lab_pin.sym} -1120 1200 0 0 {name=l304 lab=nbias}
+C {lab_pin.sym} -1080 1230 0 0 {name=l305 lab=vss}
+C {lab_pin.sym} -1080 1200 0 0 {name=l306 lab=vss}
+T {0.05 x the bias diode} -1040 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1200 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 1170 0 0 {name=l307 lab=cascode}
+C {lab_pin.sym} -800 1230 0 0 {name=l308 lab=vss}
+T {about 400 fF, holds the cascode gates while the latch kicks their drains} -760 1190 0 0 0.2 0.2 {}
+T {StrongArm input, W 1 halves the kick on the preamplifier outputs, offset divided by the gain} -340 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M1 L=0.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -380 370 0 0 {name=l239 lab=dp}
+C {lab_pin.sym} -420 400 0 0 {name=l240 lab=preamp_y}
+C {lab_pin.sym} -380 430 0 0 {name=l241 lab=tail}
+C {lab_pin.sym} -380 400 0 0 {name=l242 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M3 L=0.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {matched to M1} 240 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 370 0 0 {name=l243 lab=dn}
+C {lab_pin.sym} 180 400 0 0 {name=l244 lab=preamp_x}
+C {lab_pin.sym} 220 430 0 0 {name=l245 lab=tail}
+C {lab_pin.sym} 220 400 0 0 {name=l246 lab=vss}

@@ -1,12 +1,13 @@
 Comparator offset, slow differential ramp with mismatch
 
-* Mismatch corner at tt. Change the seed for each sample.
+* Mismatch corner at tt. The comparator-char target runs it with seeds 1 to 5.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=1
 .temp 27
 .param vdd=1.8 vcm=1.1 rref=2.3k span=24m
 .option klu
 .include build/xschem/comparator.spice
+.include build/xschem/bias.spice
 
 * Clock driver, two inverters like the clock generator's last stages
 .subckt driver in out vdd vss
@@ -16,9 +17,10 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=1
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
 .ends
 
-* Supplies
+* Supplies and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
+xbias nbias vcma vdd vss bias
 
 * Clock, 50 MHz, high half evaluates
 vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
@@ -36,7 +38,7 @@ vrefn refn_src 0 {vcm}
 rrefp refp_src refp {rref}
 rrefn refn_src refn {rref}
 
-xdut clk inp inn refp refn q qb up down vdd vss comparator
+xdut clk inp inn refp refn q qb up down nbias vdd vss comparator
 
 * Estimated loads: decoder gate and logic bridge on q and qb, one completion gate on up and down
 cq q 0 10f

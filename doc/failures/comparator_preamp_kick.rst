@@ -1,0 +1,23 @@
+Preamplifier kick through a cascode in triode
+=============================================
+
+Seen in ``benches/kick.sp`` (scratch runs through plain ngspice, schematic, tt and fast_hot).
+
+With minimum-length cascodes and a 100 fF cascode gate capacitor the taps moved 2.5 mV at tt
+when the fine flash fired and reset. Cascodes of L = 0.5 um, a 400 fF gate capacitor and a
+StrongArm input of W = 1 um brought the balanced case down to about 0.1 mV a comparator, but
+the bench still gave 1.7 mV, mostly on the upper taps and on the amplifier outputs. A
+comparator far from its threshold steers both tail currents into one load, so that node drops
+about 0.7 V at tt, its cascode falls into triode, and the kick reaches the gates of the two
+devices that carry the whole tail (refp above the input, refn above inn).
+
+Fix: two minimum pfet_01v8_lvt diodes with the body on the source clamp the preamplifier
+outputs to about 0.6 V apart. ``signoff sim signoff/coulisse.toml kick`` (schematic) then gave
+kick_mv = 0.61 at tt and 0.22 at slow_cold. At fast_hot the clamp still leaves the loaded
+cascode without margin and the bench gave 3.67 mV (0.57 mV at the fine decision instants), so
+the kick row is not met there. A lower cascode gate (100 kOhm) halved it to 1.9 mV
+but broke the pairs at ff, 125 C, 1.62 V, so it was not kept.
+
+The first version of the bench stopped with "Timestep too small" at the first clock edge
+after the 200 ns quiet stretch. The transient now has a 0.2 ns maximum step, and the clocks are
+piecewise-linear sources.
