@@ -6,9 +6,29 @@ Bias generator start-up
 
 * converter load on one bias cell
 .subckt bias_load nbias vcma vdd
-* Preamplifier tails of the 22 comparators, two each, as one device of 44
-* fingers at 15 uA a finger. Swap in the comparator cells once they carry nbias.
-Xtails vdd nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=132 nf=44 ad=19.14 as=20.01 pd=144.76 ps=151.34 nrd=0.0022 nrs=0.0022 sa=0 sb=0 sd=0 mult=1 m=1
+* the 22 comparators, held in reset with their inputs at cmref
+Xcomparator0 0 cmref cmref cmref cmref q0 qb0 up0 down0 nbias vdd 0 comparator
+Xcomparator1 0 cmref cmref cmref cmref q1 qb1 up1 down1 nbias vdd 0 comparator
+Xcomparator2 0 cmref cmref cmref cmref q2 qb2 up2 down2 nbias vdd 0 comparator
+Xcomparator3 0 cmref cmref cmref cmref q3 qb3 up3 down3 nbias vdd 0 comparator
+Xcomparator4 0 cmref cmref cmref cmref q4 qb4 up4 down4 nbias vdd 0 comparator
+Xcomparator5 0 cmref cmref cmref cmref q5 qb5 up5 down5 nbias vdd 0 comparator
+Xcomparator6 0 cmref cmref cmref cmref q6 qb6 up6 down6 nbias vdd 0 comparator
+Xcomparator7 0 cmref cmref cmref cmref q7 qb7 up7 down7 nbias vdd 0 comparator
+Xcomparator8 0 cmref cmref cmref cmref q8 qb8 up8 down8 nbias vdd 0 comparator
+Xcomparator9 0 cmref cmref cmref cmref q9 qb9 up9 down9 nbias vdd 0 comparator
+Xcomparator10 0 cmref cmref cmref cmref q10 qb10 up10 down10 nbias vdd 0 comparator
+Xcomparator11 0 cmref cmref cmref cmref q11 qb11 up11 down11 nbias vdd 0 comparator
+Xcomparator12 0 cmref cmref cmref cmref q12 qb12 up12 down12 nbias vdd 0 comparator
+Xcomparator13 0 cmref cmref cmref cmref q13 qb13 up13 down13 nbias vdd 0 comparator
+Xcomparator14 0 cmref cmref cmref cmref q14 qb14 up14 down14 nbias vdd 0 comparator
+Xcomparator15 0 cmref cmref cmref cmref q15 qb15 up15 down15 nbias vdd 0 comparator
+Xcomparator16 0 cmref cmref cmref cmref q16 qb16 up16 down16 nbias vdd 0 comparator
+Xcomparator17 0 cmref cmref cmref cmref q17 qb17 up17 down17 nbias vdd 0 comparator
+Xcomparator18 0 cmref cmref cmref cmref q18 qb18 up18 down18 nbias vdd 0 comparator
+Xcomparator19 0 cmref cmref cmref cmref q19 qb19 up19 down19 nbias vdd 0 comparator
+Xcomparator20 0 cmref cmref cmref cmref q20 qb20 up20 down20 nbias vdd 0 comparator
+Xcomparator21 0 cmref cmref cmref cmref q21 qb21 up21 down21 nbias vdd 0 comparator
 * residue amplifier with its inputs held at vcma by the reset switches
 Xsampler vcma vcma resp resn vcma vdd 0 vdd 0 sampler
 Xamp resp resn outp outn cmref nbias vdd 0 residue_amp

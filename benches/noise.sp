@@ -3,19 +3,9 @@ Sampler and residue amplifier noise in hold
 * noise comes from .noise in hold and the sampled kT/C is added by hand.
 * Both are referred to the converter's differential input.
 
-* Front end of one fine comparator: a pair per input on its own tail from nbias.
-* Stands in for the comparator cell until its nbias port lands.
+* Fine comparator held in reset, its preamplifier pairs load the outputs
 .subckt fine_input inp inn refp refn nbias vdd vss
-xa inp_d inp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xb ref_d refp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xt1 tp nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
-xc inn_d inn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xd refn_d refn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
-xr1 inp_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-xr2 ref_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-xr3 inn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-xr4 refn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
+Xcomparator vss inp inn refp refn q qb up down nbias vdd vss comparator
 .ends
 
 * supply and bias

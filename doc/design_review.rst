@@ -115,6 +115,78 @@ Findings
        At their own point the converter gives 38.38 dB (met) and the common mode is off by
        27.6 mV, far from the 280 mV of the plan but over the 5 mV budget, so the row stays
        open in ``signoff/pending``.
+   * - K1
+     - Comparator kickback moves the whole ladder and the amplifier outputs: at tt tap32 fell
+       113 mV when the coarse latches fired and 200 mV when the fine latches fired, and the
+       amplifier outputs fell 270 mV in common mode at the fine decision.
+     - blocks convert, missing_codes, ladder_midpoint, fine_offset
+     - Every comparator has a static preamplifier in front of its StrongArm. Each of its two
+       NMOS pairs compares one input with one reference on its own tail from nbias, the
+       drains are cross-summed into res_high_po loads and cascoded, and the gate RC is gone.
+     - ``benches/kick.sp`` (project row ``kick``, every tap and both amplifier outputs against
+       their idle values while all 22 comparators fire and reset), ladder_midpoint (ladder)
+       and fine_offset (offset, 30 seeds): see `Corner status`_.
+   * - K2
+     - Incomplete residue settling was made up by over-gain (hold gain 4.46, time constant
+       about 3.2 ns, about 86 % settled at the fine decision).
+     - blocks convert at the corners
+     - Gain from whole units (R_L and R_S of the res_high_po_1p41 unit strip), never trimmed.
+       The amplifier is loaded by the fifteen real fine comparators in every bench.
+     - ``make amp-settle`` (``doc/results/amp_settle.txt``): gain at the fine decision at
+       each corner. The whole converter reads it through the ladder and sine benches.
+   * - K3
+     - The ladder bench took its rest value at the sampling edge, which already held up to
+       22 mV of kick.
+     - hides a ladder_midpoint failure
+     - The clock is held for the first 50 ns of ``benches/ladder.sp``, and the idle values
+       are read there with the clock stopped (``tap32_idle_v``).
+     - ladder bench, every corner: see `Corner status`_.
+   * - R12
+     - A four-input preamplifier cannot reach the outer thresholds at ff, 125 C, 1.62 V.
+     - blocks conversion
+     - inp is paired with refp and inn with refn, so each pair is balanced at every
+       threshold. The cascode gate sits just under vdd, and two small lvt PMOS diodes clamp
+       the outputs so a comparator far from its threshold cannot pull its cascode into triode.
+     - ``make comparator-char`` (``doc/results/comparator_char.txt``): threshold at k = -7, 0
+       and 7 at each corner and at ff, 125 C, 1.62 V. There the gain falls to 3.7 at k = 7
+       (4.1 to 4.9 at the three corners), with no threshold error.
+   * - R13
+     - The preamplifier did not close its offset budget at 20 uA.
+     - costs margin
+     - Pairs of W = 30 um, L = 0.5 um (nf = 6), about 1.3 mV sigma a device, at about 11 uA a
+       tail. Loads of res_high_po_0p35, 37 kOhm.
+     - fine_offset (offset, 30 seeds at tt): 0.195 LSB at three sigma, met. Preamplifier time
+       constant 0.46 ns at slow_cold (``comparator_input.sp``). Power: see `Corner status`_.
+   * - R14
+     - The residue amplifier could not keep its first-run power at the faster settling.
+     - costs the power or settling row
+     - Fine decision 1 ns after clk rises, amplifier current from a 12.5 x tail, loads of
+       2.5 units to a floating midpoint.
+     - power (sine at tt) and ``make amp-settle``: see `Corner status`_.
+   * - R15
+     - The chain of DAC, amplifier and preamplifier misses 1 % settling at slow_cold.
+     - costs margin
+     - fclk is clk rising delayed by an RC of res_high_po and MIM, so it moves later at
+       slow_cold (1.47 ns after clk rising in ``make clock-timing``) and buys settling time
+       there. Tracking still lasts 5.78 ns at slow_cold (at least 5.5 ns).
+     - ``make amp-settle`` and ``make clock-timing`` at slow_cold; sine at slow_cold.
+   * - R16
+     - Kick through an uncascoded preamplifier is divided by C_out/Cgd, not by the gain.
+     - fails the 1 mV kick budget
+     - Cascodes on the pair drains with a MIM-held gate, StrongArm inputs of W = 1 um, output
+       clamps (see R12).
+     - kick bench at every corner: see `Corner status`_. ``doc/failures/comparator_preamp_kick.rst``
+       keeps the steps.
+   * - R4 (run)
+     - The effective coarse-to-main skew must stay within 0.45 ns.
+     - costs 1 to 2 dB
+     - cclk fires an RC delay of res_high_po and a MOS gate after the sampling instant (0.88 ns
+       at tt, 1.25 ns at slow_cold, 0.73 ns at fast_hot), which stands for the preamplifier's
+       own lag.
+     - ``make skew-run`` (``benches/char/skew.sp`` and ``scripts/skew.tcl``, ramp of 4 LSB/ns,
+       recorded in ``doc/results/skew.txt``). The first converter measured 0.47 ns at tt with
+       the same bench.
+
 
 Corner status
 -------------

@@ -281,15 +281,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1200 0 0 {name=CC model=cap_mim_m3_1 W=14
 C {lab_pin.sym} -800 1170 0 0 {name=l307 lab=cascode}
 C {lab_pin.sym} -800 1230 0 0 {name=l308 lab=vss}
 T {about 400 fF, holds the cascode gates while the latch kicks their drains} -760 1190 0 0 0.2 0.2 {}
-T {StrongArm input, W 1 halves the kick on the preamplifier outputs, offset divided by the gain} -340 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M1 L=0.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {StrongArm input, W 0.5 for little charge into the preamplifier outputs, offset divided by the gain} -340 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M1 L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 C {lab_pin.sym} -380 370 0 0 {name=l239 lab=dp}
 C {lab_pin.sym} -420 400 0 0 {name=l240 lab=preamp_y}
 C {lab_pin.sym} -380 430 0 0 {name=l241 lab=tail}
 C {lab_pin.sym} -380 400 0 0 {name=l242 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M3 L=0.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M3 L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 T {matched to M1} 240 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 370 0 0 {name=l243 lab=dn}
 C {lab_pin.sym} 180 400 0 0 {name=l244 lab=preamp_x}
 C {lab_pin.sym} 220 430 0 0 {name=l245 lab=tail}
 C {lab_pin.sym} 220 400 0 0 {name=l246 lab=vss}
+T {Headroom clamp: the loaded output cannot fall below the cascode gate less a threshold} -1700 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 1400 0 0 {name=MK1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -1480 1370 0 0 {name=l350 lab=vdd}
+C {lab_pin.sym} -1520 1400 0 0 {name=l351 lab=cascode}
+C {lab_pin.sym} -1480 1430 0 0 {name=l352 lab=preamp_x}
+C {lab_pin.sym} -1480 1400 0 0 {name=l353 lab=vss}
+T {W/L 27, seven times the cascode, so it takes the surplus current before the cascode leaves saturation} -1460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 1400 0 0 {name=MK2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {lab_pin.sym} -1080 1370 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} -1120 1400 0 0 {name=l355 lab=cascode}
+C {lab_pin.sym} -1080 1430 0 0 {name=l356 lab=preamp_y}
+C {lab_pin.sym} -1080 1400 0 0 {name=l357 lab=vss}
+T {matched to MK1} -1060 1390 0 0 0.2 0.2 {}

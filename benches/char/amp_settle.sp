@@ -6,32 +6,32 @@
 .param residue=4 lsb=0.015625 level=4 tsample=20n
 .option klu
 
-* Front end of one fine comparator: a pair per input on its own tail from nbias.
-* Stands in for the comparator cell until its nbias port lands.
-.subckt fine_input inp inn refp refn nbias vdd vss
-xa inp_d inp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xb ref_d refp tp vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xt1 tp nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
-xc inn_d inn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xd refn_d refn tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1
-xr1 inp_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-xr2 ref_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-xr3 inn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-xr4 refn_d vdd vss sky130_fd_pr__res_high_po_1p41 L=5.3 mult=1
-.ends
-
 * supply and bias
 Xbias nbias vcma vdd 0 bias
 Vdd vdd 0 {vdd}
 
-* cmref from the ladder midpoint, references through 20 Ohm
+* ladder from the references through 20 Ohm, a tap every 4 LSB, cmref on tap32
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
-Rrefp refp lp 20
-Rrefn refn ln 20
-Rladp lp cmref 4.5k
-Rladn cmref ln 4.5k
+Rrefp refp tap64 20
+Rrefn refn tap0 20
+Rlad4 tap4 tap0 562.5
+Rlad8 tap8 tap4 562.5
+Rlad12 tap12 tap8 562.5
+Rlad16 tap16 tap12 562.5
+Rlad20 tap20 tap16 562.5
+Rlad24 tap24 tap20 562.5
+Rlad28 tap28 tap24 562.5
+Rlad32 tap32 tap28 562.5
+Rlad36 tap36 tap32 562.5
+Rlad40 tap40 tap36 562.5
+Rlad44 tap44 tap40 562.5
+Rlad48 tap48 tap44 562.5
+Rlad52 tap52 tap48 562.5
+Rlad56 tap56 tap52 562.5
+Rlad60 tap60 tap56 562.5
+Rlad64 tap64 tap60 562.5
+Rcmref tap32 cmref 1
 
 * DAC nodes: the input until the select, then the tap pair of coarse code 4
 Bdacp dacsp 0 v = 1.1 + (residue+level)*lsb/2 - residue*lsb/2*(time > tsample+3n ? 1 - exp(-(time-tsample-3n)/0.8n) : 0)
@@ -52,21 +52,26 @@ Vamp vdd vdd_amp 0
 Xamp resp resn outp outn cmref nbias vdd_amp 0 residue_amp
 Cwp outp 0 30f
 Cwn outn 0 30f
-Xf1 outp outn cmref cmref nbias vdd 0 fine_input
-Xf2 outp outn cmref cmref nbias vdd 0 fine_input
-Xf3 outp outn cmref cmref nbias vdd 0 fine_input
-Xf4 outp outn cmref cmref nbias vdd 0 fine_input
-Xf5 outp outn cmref cmref nbias vdd 0 fine_input
-Xf6 outp outn cmref cmref nbias vdd 0 fine_input
-Xf7 outp outn cmref cmref nbias vdd 0 fine_input
-Xf8 outp outn cmref cmref nbias vdd 0 fine_input
-Xf9 outp outn cmref cmref nbias vdd 0 fine_input
-Xf10 outp outn cmref cmref nbias vdd 0 fine_input
-Xf11 outp outn cmref cmref nbias vdd 0 fine_input
-Xf12 outp outn cmref cmref nbias vdd 0 fine_input
-Xf13 outp outn cmref cmref nbias vdd 0 fine_input
-Xf14 outp outn cmref cmref nbias vdd 0 fine_input
-Xf15 outp outn cmref cmref nbias vdd 0 fine_input
+
+* fine clock held low, as before the decision, through an inverter driver
+xf1 fclk vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xf2 fclk vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1
+Cwf fclk 0 50f
+Xfine0 fclk outp outn tap4 tap60 q0 qb0 up0 down0 nbias vdd 0 comparator
+Xfine1 fclk outp outn tap8 tap56 q1 qb1 up1 down1 nbias vdd 0 comparator
+Xfine2 fclk outp outn tap12 tap52 q2 qb2 up2 down2 nbias vdd 0 comparator
+Xfine3 fclk outp outn tap16 tap48 q3 qb3 up3 down3 nbias vdd 0 comparator
+Xfine4 fclk outp outn tap20 tap44 q4 qb4 up4 down4 nbias vdd 0 comparator
+Xfine5 fclk outp outn tap24 tap40 q5 qb5 up5 down5 nbias vdd 0 comparator
+Xfine6 fclk outp outn tap28 tap36 q6 qb6 up6 down6 nbias vdd 0 comparator
+Xfine7 fclk outp outn tap32 tap32 q7 qb7 up7 down7 nbias vdd 0 comparator
+Xfine8 fclk outp outn tap36 tap28 q8 qb8 up8 down8 nbias vdd 0 comparator
+Xfine9 fclk outp outn tap40 tap24 q9 qb9 up9 down9 nbias vdd 0 comparator
+Xfine10 fclk outp outn tap44 tap20 q10 qb10 up10 down10 nbias vdd 0 comparator
+Xfine11 fclk outp outn tap48 tap16 q11 qb11 up11 down11 nbias vdd 0 comparator
+Xfine12 fclk outp outn tap52 tap12 q12 qb12 up12 down12 nbias vdd 0 comparator
+Xfine13 fclk outp outn tap56 tap8 q13 qb13 up13 down13 nbias vdd 0 comparator
+Xfine14 fclk outp outn tap60 tap4 q14 qb14 up14 down14 nbias vdd 0 comparator
 
 .control
 set num_threads=1

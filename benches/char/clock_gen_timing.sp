@@ -3,18 +3,11 @@
 
 .option klu
 
-* Clocked devices of one comparator: StrongArm tail and four reset PMOS.
-* Stands in for the comparator cell until its new port list settles.
-.subckt clock_input clk vdd vss
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xr1 xp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xr2 xn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xr3 dp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xr4 dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xl1 xp xn dp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xl2 xn xp dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xi1 dp vdd tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
-xi2 dn vdd tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
+* Comparator with its inputs at the ladder midpoint, clocked devices and all
+.subckt clock_input clk nbias vdd vss
+Rmid vdd mid 9k
+Rlow mid vss 11k
+Xcomparator clk mid mid mid mid q qb up down nbias vdd vss comparator
 .ends
 
 * Answers a fine decision two gates after its clock, like a comparator's up output
@@ -31,33 +24,34 @@ Xclock clk rst rst_b trk trk_b cnv cclk fclk lclk
 + fup0 done done done done done done done done done done done done done done
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 clock_gen
 Xdone fclk done vdd 0 completion
+Xbias nbias vcma vdd 0 bias
 Xsampler dacp dacn resp resn vcma rst rst_b vdd 0 sampler
 Xladder refp refn vinp vinn trk trk_b 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd
 + dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 vdd 0 ladder_dac
 Xdecoder cnv 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdd 0 dac_decoder
-Xc1 cclk vdd 0 clock_input
-Xc2 cclk vdd 0 clock_input
-Xc3 cclk vdd 0 clock_input
-Xc4 cclk vdd 0 clock_input
-Xc5 cclk vdd 0 clock_input
-Xc6 cclk vdd 0 clock_input
-Xc7 cclk vdd 0 clock_input
-Xf1 fclk vdd 0 clock_input
-Xf2 fclk vdd 0 clock_input
-Xf3 fclk vdd 0 clock_input
-Xf4 fclk vdd 0 clock_input
-Xf5 fclk vdd 0 clock_input
-Xf6 fclk vdd 0 clock_input
-Xf7 fclk vdd 0 clock_input
-Xf8 fclk vdd 0 clock_input
-Xf9 fclk vdd 0 clock_input
-Xf10 fclk vdd 0 clock_input
-Xf11 fclk vdd 0 clock_input
-Xf12 fclk vdd 0 clock_input
-Xf13 fclk vdd 0 clock_input
-Xf14 fclk vdd 0 clock_input
-Xf15 fclk vdd 0 clock_input
+Xc1 cclk nbias vdd 0 clock_input
+Xc2 cclk nbias vdd 0 clock_input
+Xc3 cclk nbias vdd 0 clock_input
+Xc4 cclk nbias vdd 0 clock_input
+Xc5 cclk nbias vdd 0 clock_input
+Xc6 cclk nbias vdd 0 clock_input
+Xc7 cclk nbias vdd 0 clock_input
+Xf1 fclk nbias vdd 0 clock_input
+Xf2 fclk nbias vdd 0 clock_input
+Xf3 fclk nbias vdd 0 clock_input
+Xf4 fclk nbias vdd 0 clock_input
+Xf5 fclk nbias vdd 0 clock_input
+Xf6 fclk nbias vdd 0 clock_input
+Xf7 fclk nbias vdd 0 clock_input
+Xf8 fclk nbias vdd 0 clock_input
+Xf9 fclk nbias vdd 0 clock_input
+Xf10 fclk nbias vdd 0 clock_input
+Xf11 fclk nbias vdd 0 clock_input
+Xf12 fclk nbias vdd 0 clock_input
+Xf13 fclk nbias vdd 0 clock_input
+Xf14 fclk nbias vdd 0 clock_input
+Xf15 fclk nbias vdd 0 clock_input
 Vrefp refp 0 1.35
 Vrefn refn 0 0.85
 Vinp vinp 0 1.1

@@ -26,16 +26,16 @@ vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 xdrv clk_src clk vdd vss driver
 
 * Three cases of refp - refn = k x 62.5 mV at a 1.1 V common mode, k = -7, 0, 7. Each clears q
-* with one cycle 50 mV below, then ramps the input difference from 16 mV below to 16 mV above
-* the reference difference, 0.5 mV a cycle: case starts at 20, 1320 and 2620 ns.
-vinp inp_src 0 pwl(0 0.85625 20n 0.85625 20.1n 0.87325 1300n 0.88925 1300.1n 1.075 1320n 1.075 1320.1n 1.092 2600n 1.108 2600.1n 1.29375 2620n 1.29375 2620.1n 1.31075 3900n 1.32675)
-vinn inn_src 0 pwl(0 1.34375 20n 1.34375 20.1n 1.32675 1300n 1.31075 1300.1n 1.125 1320n 1.125 1320.1n 1.108 2600n 1.092 2600.1n 0.90625 2620n 0.90625 2620.1n 0.88925 3900n 0.87325)
+* with one cycle 50 mV below, then ramps the input difference from 8 mV below to 8 mV above
+* the reference difference, 0.5 mV a cycle: case starts at 20, 680 and 1340 ns.
+vinp inp_src 0 pwl(0 0.85625 20n 0.85625 20.1n 0.87725 660n 0.88525 660.1n 1.075 680n 1.075 680.1n 1.096 1320n 1.104 1320.1n 1.29375 1340n 1.29375 1340.1n 1.31475 1980n 1.32275)
+vinn inn_src 0 pwl(0 1.34375 20n 1.34375 20.1n 1.32275 660n 1.31475 660.1n 1.125 680n 1.125 680.1n 1.104 1320n 1.096 1320.1n 0.90625 1340n 0.90625 1340.1n 0.88525 1980n 0.87725)
 rinp inp_src inp {rin}
 rinn inn_src inn {rin}
 
 * References as ladder taps of the largest Thevenin resistance
-vrefp refp_src 0 pwl(0 0.88125 1300n 0.88125 1300.1n 1.1 2600n 1.1 2600.1n 1.31875 3900n 1.31875)
-vrefn refn_src 0 pwl(0 1.31875 1300n 1.31875 1300.1n 1.1 2600n 1.1 2600.1n 0.88125 3900n 0.88125)
+vrefp refp_src 0 pwl(0 0.88125 660n 0.88125 660.1n 1.1 1320n 1.1 1320.1n 1.31875 1980n 1.31875)
+vrefn refn_src 0 pwl(0 1.31875 660n 1.31875 660.1n 1.1 1320n 1.1 1320.1n 0.88125 1980n 0.88125)
 rrefp refp_src refp {rref}
 rrefn refn_src refn {rref}
 
@@ -57,11 +57,11 @@ breference reference 0 v=v(refp_src)-v(refn_src)
 .control
 set num_threads=1
 save clk q difference reference
-tran 10p 3900n
+tran 10p 1980n
 let half = vdd_v/2
 
 * Trip point of each case in mV from its reference difference, less half a step
-compose starts values 20e-9 1320e-9 2620e-9
+compose starts values 20e-9 680e-9 1340e-9
 let n = 0
 foreach name kminus7 kzero kplus7
   let start = starts[n]

@@ -18,6 +18,26 @@ cascode without margin and the bench gave 3.67 mV (0.57 mV at the fine decision 
 the kick row is not met there. A lower cascode gate (100 kOhm) halved it to 1.9 mV
 but broke the pairs at ff, 125 C, 1.62 V, so it was not kept.
 
+Second fix: an nfet_01v8_lvt of W = 4 um, L = 0.15 um from vdd to each preamplifier output,
+with its gate on the cascode bias, takes the surplus current once an output falls a threshold
+below the cascode gate. The loaded cascode then stays in saturation, and the StrongArm input
+devices were cut from W = 1 um to W = 0.5 um (L = 0.3 um). ``signoff sim`` (schematic) gave
+the following.
+
+=============================================  =========  =========
+Cell                                           tt (mV)    fast_hot (mV)
+=============================================  =========  =========
+clamp, StrongArm input W = 0.5 um, L = 0.3 um  0.26       1.14
+clamp, StrongArm input W = 0.42, L = 0.15 um   0.17       0.995
+=============================================  =========  =========
+
+With the clamp the taps move less than 0.4 mV at fast_hot, and the residue amplifier outputs
+carry the remaining kick (about 0.77 mV of it at the fine decision instants). A wider clamp
+(W = 8 um, StrongArm input W = 1 um) gave 1.36 mV against 1.38 mV, so the rest does not come
+from the cascodes. The minimum StrongArm input also met slow_cold (0.056 mV) but was not kept, because its latch
+offset has not been checked against the fine_offset row. The cell keeps W = 0.5 um, L = 0.3 um,
+and the kick row is still not met at fast_hot.
+
 The first version of the bench stopped with "Timestep too small" at the first clock edge
 after the 200 ns quiet stretch. The transient now has a 0.2 ns maximum step, and the clocks are
 piecewise-linear sources.

@@ -10,5 +10,8 @@ kick of the tail edge lands unequally on the two pairs and becomes offset. The f
 of the bench also folded the residue amplifier's offset into the figure; it now takes the
 comparator's own trip point between its pins and prints the whole front end apart.
 
-Not fixed yet. Wider resistors (res_high_po_1p41) and larger gate capacitors would cut the
-mismatch, at the cost of a slower coarse path; the row stays in ``signoff/pending``.
+Fix: the gate RC was removed with the whole 4-input StrongArm front. Every comparator now has
+a static, cascoded preamplifier whose pairs each compare one input with one reference
+(``xschem/comparator.sch``), so no clocked edge reaches the gates and nothing in front of them
+can mismatch. The same bench over the same 30 seeds then gave 0.195 LSB at three sigma
+(0.065 LSB sigma, about 4.1 mV at the comparator pins), inside the 0.25 LSB limit.
