@@ -121,3 +121,27 @@ skew-run: netlists
 	    grep '^row' build/char/skew/$$corner/run.log >> doc/results/skew.txt; \
 	    tclsh scripts/skew.tcl build/char/skew/$$corner/run.log >> doc/results/skew.txt 2>&1 || status=1; \
 	done; cat doc/results/skew.txt; exit $$status
+
+# Each block's shortest bench at the crossings the three corners leave out, failures included
+CROSSING_CORNERS := slow_cold_high_supply fast_hot_low_supply fast_passives_high slow_passives_low
+CROSSING_RUNS := \
+	"benches/bias.sp $(CROSSING_CORNERS)" \
+	"benches/cmfb.sp $(CROSSING_CORNERS)" \
+	"benches/char/amp_settle.sp $(CROSSING_CORNERS)" \
+	"benches/char/clock_gen_timing.sp $(CROSSING_CORNERS)" \
+	"benches/kick.sp $(CROSSING_CORNERS) common_mode_low common_mode_high" \
+	"benches/ladder.sp common_mode_low common_mode_high"
+
+.PHONY: crossings
+crossings: netlists rtl layout
+	@mkdir -p doc/results build/char/crossings
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 3 -I{} sh -c \
+	    'set -- {}; tclsh scripts/run_char.tcl "$$@" > build/char/crossings/$$(basename $$1 .sp).txt 2>&1; echo "$$1: exit $$?"' \
+	    > build/char/crossings/status.txt
+	@{ echo "Crossing runs, schematic cells, corner headers in benches/char/corners"; \
+	   for run in $(CROSSING_RUNS); do \
+	       deck=$$(echo $$run | cut -d' ' -f1); name=$$(basename $$deck .sp); \
+	       echo; echo "== $$deck ($$(grep "^$$deck:" build/char/crossings/status.txt | cut -d' ' -f2-))"; \
+	       grep -v '^run_char:' build/char/crossings/$$name.txt; \
+	   done; } > doc/results/crossings.txt
+	@cat doc/results/crossings.txt

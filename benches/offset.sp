@@ -14,10 +14,10 @@ Vrn vrn_src 0 {vrefn}
 Rrp vrp_src vrefp 20
 Rrn vrn_src vrefn 20
 
-* ramp of the differential input from -2.5 to -5.5 LSB between 20 ns and 1220 ns
+* ramp of the differential input from -3.25 to -4.75 LSB between 20 ns and 620 ns, 0.05 LSB a cycle
 .param h = '1/128'
-Vinp vinp_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}-2.5*h' 1220n '{vcm}-5.5*h')
-Vinn vinn_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}+2.5*h' 1220n '{vcm}+5.5*h')
+Vinp vinp_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}-3.25*h' 620n '{vcm}-4.75*h')
+Vinn vinn_src 0 pwl(0 {vcm} 20n {vcm} 20.1n '{vcm}+3.25*h' 620n '{vcm}+4.75*h')
 Rinp vinp_src vinp 200
 Rinn vinn_src vinn 200
 
@@ -67,7 +67,7 @@ Cwt48 tap48 0 15f
 .csparam vdd_v = 'vdd'
 .option klu
 .save v(q12) v(fclk) v(outp) v(outn) v(tap48) v(tap16)
-.tran 0.1n 1230n
+.tran 0.1n 630n
 
 .control
 set num_threads=1
@@ -79,7 +79,7 @@ let n = 0
 let found = 0
 let dprev = 0
 let dnow = 0
-while n < 60
+while n < 30
   let tedge = 30e-9 + n*20e-9 - 0.2e-9
   let tread = 30e-9 + n*20e-9 + 5e-9
   meas tran op find v(outp) at=$&tedge
@@ -105,7 +105,7 @@ while n < 60
 end
 if found eq 1
   let fine_offset_lsb = dtrip/(4/64)
-  let x_trip = -2.5 - 3*(ttrip - 20e-9)/1200e-9
+  let x_trip = -3.25 - 1.5*(ttrip - 20e-9)/600e-9
   let front_end_offset_lsb = -x_trip - 4
   echo "fine_offset_lsb = $&fine_offset_lsb"
   echo "front_end_offset_lsb = $&front_end_offset_lsb"

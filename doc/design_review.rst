@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, and reviewed again
-by reading the plan against the specification. The table keeps each finding with its
-failing case, its severity, the fix taken, and the test or run that covers it. Figures
-come from the schematic unless a row says otherwise, and each names its run.
+The findings below come from two reviews of the plan against the specification, one before
+design and one after the first whole-converter run. The table keeps each finding with its
+failing case, its severity, the fix taken, and the test or run that covers it. Figures come
+from the schematic unless a row says otherwise, and each names its run. dac_settling and
+ladder_midpoint are judged with ladder_dac extracted from its layout (C only).
 
 Findings
 --------
@@ -32,13 +33,12 @@ Findings
      - A common-mode difference between the two pairs of a 4-input StrongArm becomes a
        threshold error.
      - blocks conversion
-     - Residue amplifier output common mode held on tap32 by a triode CMFB. Comparator kickback
-       turned out to be the larger source of common-mode difference (see
-       ``doc/failures/comparator_kickback.rst``); every comparator gate now sits behind the
-       same 10 kOhm and 20 fF, so the kick lands alike on both pairs.
-     - cmfb bench, output common mode minus tap32 over r = -8..8: 3.97 mV at tt (budget 5 mV).
-       Other corners: see `Corner status`_. The crossings at a 1.09 V and 1.11 V input common
-       mode have not been run; open.
+     - Residue amplifier output common mode held on tap32 by a triode CMFB. Each preamplifier
+       pair compares one input with one reference, so the pairs of a comparator never see
+       a common-mode difference between themselves at a threshold.
+     - cmfb bench, output common mode minus tap32 over r = -8..8: see `Corner status`_.
+       ``make crossings`` runs the kick and ladder benches at an input common mode of
+       1.09 V and 1.11 V (``doc/results/crossings.txt``).
    * - R3
      - The residue arrives inverted; x = 7.8 LSB came out 32 instead of 39.
      - blocks every conversion
@@ -47,10 +47,9 @@ Findings
    * - R4
      - The coarse skew budget left out the main path's lag and the StrongArm aperture.
      - costs 1 to 2 dB
-     - The separate lag replica was removed. The coarse comparators' own gate RC (10 kOhm with
-       about 30 fF, 0.3 ns) now stands for it, and cclk fires 58 ps after the sampling instant
-       at tt (154 ps at slow_cold, 19 ps at fast_hot, ``benches/char/clock_gen_timing.sp``).
-     - The fast-ramp run that measures the effective skew has not been written; open.
+     - The separate lag replica was removed. cclk fires one preamplifier delay after the
+       sampling instant (see R4 (run)).
+     - ``make skew-run``, see R4 (run).
    * - R5
      - Ending conversion 0.5 ns after fclk overlaps fine decisions.
      - blocks convert at slow_cold
@@ -73,36 +72,36 @@ Findings
      - Tail current from nbias alone. The CMFB acts through PMOS sources on the load nodes;
        the loads run to a floating midpoint, so the PMOS devices carry all the common-mode
        current.
-     - Gain at every corner from the model's block runs: the model is not built; open. The
-       hold gain is printed by the noise bench (4.46 at tt).
+     - ``make amp-settle`` prints the gain at the fine decision instant at each corner
+       (``doc/results/amp_settle.txt``), and the noise bench the hold gain. The model's block
+       runs are not built; open.
    * - R8
      - The CPU budget per conversion was assumed.
      - can kill runs
-     - Measured: about 10 s a conversion at tt with the output stage co-simulated (sine, tt:
-       11 min 36 s for 68 conversions). Transient decks bound the step at 0.1 ns and save
-       only the nodes a figure needs. ``minutes`` is 40 for sine and 60 for ramp.
+     - Measured on the preamplified converter: see `Corner status`_. Transient decks bound the
+       step at 0.1 ns and save only the nodes a figure needs.
      - slow_cold CPU: see `Corner status`_. CI wall time in ``doc/results/ci.txt``.
    * - R9
      - The 3 % residue-gain budget did not close.
      - costs margin
      - R_S, R_L and R_B are all res_high_po_1p41 units of L = 5.3 um. C_S is 15.8 um square.
-       The load is 3.5 units a side, which sets the gain the fine flash sees under its own
-       kickback to about 4 at tt; the static hold gain is therefore 4.46.
-     - noise bench, alpha = 0.88 at tt, so C_P/C_S is 0.13, above the 0.08 target: open.
-       Gain at every corner: open with the model.
+       R_L is 2.5 units a side and the degeneration two units in parallel with three in
+       series, for a hold gain alpha x A of 4.00 at tt.
+     - noise bench (alpha and hold gain) and ``make amp-settle``: see `Corner status`_.
+       C_P/C_S stays above the 0.08 target: open.
    * - R10
      - The ladder's R_T range failed at both ends.
      - costs margin
      - 64 units of one 5.73 um strip, L = 1.24 um, 140 Ohm each, R_T = 9.0 kOhm.
-     - ladder bench, DAC error 4 ns after the coarse decision: 0.079 LSB at tt (limit 0.25).
-       slow_cold: see `Corner status`_.
+     - ladder bench with ladder_dac extracted, and ``signoff run signoff/ladder_dac.toml``
+       (dac_step, extracted, every corner): see `Corner status`_.
    * - R11
      - Two planted faults might not fail their rows.
      - faults check can fail
      - The bias fault removes the start-up device; the bias bench also starts from the
        zero-current state held by .ic and from a 100 us ramp.
-     - ``tests/faults/bias_no_startup.patch``: no start_us at tt and slow_cold, 15.3 us at
-       fast_hot (run on a copy with ``signoff sim``). Listed as a [[fault]]. The degeneration
+     - ``tests/faults/bias_no_startup.patch`` and ``tests/faults/ladder_contact.patch`` are
+       [[fault]] entries, judged by the faults check of each configuration. The degeneration
        fault needs the model and is not built; open.
    * - C1
      - Residue amplifier loses its output common mode when cold at high supply: at ss, -40 C
@@ -112,9 +111,8 @@ Findings
      - Loads to a floating midpoint, PMOS sources carry all the common-mode current.
      - Rows ``cm_cold_high_supply`` (cmfb at slow_cold with vdd = 1.98 V) and
        ``convert_cold_high_supply`` (sine at the same point) in ``signoff/coulisse.toml``.
-       At their own point the converter gives 38.38 dB (met) and the common mode is off by
-       27.6 mV, far from the 280 mV of the plan but over the 5 mV budget, so the row stays
-       open in ``signoff/pending``.
+       The sense gates sit on the load taps half a unit from the midpoint, so the sense stays
+       in triode at r = +-8. Figures: see `Corner status`_.
    * - K1
      - Comparator kickback moves the whole ladder and the amplifier outputs: at tt tap32 fell
        113 mV when the coarse latches fired and 200 mV when the fine latches fired, and the
@@ -131,7 +129,10 @@ Findings
        about 3.2 ns, about 86 % settled at the fine decision).
      - blocks convert at the corners
      - Gain from whole units (R_L and R_S of the res_high_po_1p41 unit strip), never trimmed.
-       The amplifier is loaded by the fifteen real fine comparators in every bench.
+       The amplifier is loaded by the fifteen real fine comparators in every bench. Their
+       pairs were halved to W = 15 um, and the common-mode Miller capacitors moved from the
+       outputs to the load midpoint, which carries no differential signal
+       (``doc/failures/residue_amp_real_load.rst``).
      - ``make amp-settle`` (``doc/results/amp_settle.txt``): gain at the fine decision at
        each corner. The whole converter reads it through the ladder and sine benches.
    * - K3
@@ -153,10 +154,10 @@ Findings
    * - R13
      - The preamplifier did not close its offset budget at 20 uA.
      - costs margin
-     - Pairs of W = 30 um, L = 0.5 um (nf = 6), about 1.3 mV sigma a device, at about 11 uA a
-       tail. Loads of res_high_po_0p35, 37 kOhm.
-     - fine_offset (offset, 30 seeds at tt): 0.195 LSB at three sigma, met. Preamplifier time
-       constant 0.46 ns at slow_cold (``comparator_input.sp``). Power: see `Corner status`_.
+     - Pairs of W = 15 um, L = 0.5 um (nf = 3) at about 11 uA a tail, loads of
+       res_high_po_0p35, 37 kOhm, and StrongArm inputs of W = 2 um, L = 0.3 um, whose offset
+       had dominated the cell at W = 0.5 um (``doc/failures/latch_offset.rst``).
+     - fine_offset (offset, 30 seeds at tt) and power (sine at tt): see `Corner status`_.
    * - R14
      - The residue amplifier could not keep its first-run power at the faster settling.
      - costs the power or settling row
@@ -173,10 +174,11 @@ Findings
    * - R16
      - Kick through an uncascoded preamplifier is divided by C_out/Cgd, not by the gain.
      - fails the 1 mV kick budget
-     - Cascodes on the pair drains with a MIM-held gate, StrongArm inputs of W = 1 um, output
-       clamps (see R12).
+     - Cascodes on the pair drains with a MIM-held gate, and output clamps (see R12). An
+       nfet_01v8_lvt from vdd to each preamplifier output, gated from the cascode bias, keeps
+       a loaded cascode in saturation.
      - kick bench at every corner: see `Corner status`_. ``doc/failures/comparator_preamp_kick.rst``
-       keeps the steps.
+       keeps the three attempts.
    * - R4 (run)
      - The effective coarse-to-main skew must stay within 0.45 ns.
      - costs 1 to 2 dB

@@ -39,25 +39,25 @@ C {lab_pin.sym} -1080 570 0 0 {name=l211 lab=preamp_y}
 C {lab_pin.sym} -1120 600 0 0 {name=l212 lab=cascode}
 C {lab_pin.sym} -1080 630 0 0 {name=l213 lab=sum_y}
 C {lab_pin.sym} -1080 600 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1700 800 0 0 {name=MA1 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1700 800 0 0 {name=MA1 L=0.5 W=15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 C {lab_pin.sym} -1680 770 0 0 {name=l215 lab=sum_x}
 C {lab_pin.sym} -1720 800 0 0 {name=l216 lab=inp}
 C {lab_pin.sym} -1680 830 0 0 {name=l217 lab=tail_a}
 C {lab_pin.sym} -1680 800 0 0 {name=l218 lab=vss}
-T {pair, WL 15 um2 for about 1.3 mV sigma, weak inversion for gm/Id near 24} -1660 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 800 0 0 {name=MA2 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {pair, WL 7.5 um2, half the gate load on the residue amplifier for 1.9 mV sigma} -1660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 800 0 0 {name=MA2 L=0.5 W=15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 T {matched to MA1} -1460 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1480 770 0 0 {name=l219 lab=sum_y}
 C {lab_pin.sym} -1520 800 0 0 {name=l220 lab=refp}
 C {lab_pin.sym} -1480 830 0 0 {name=l221 lab=tail_a}
 C {lab_pin.sym} -1480 800 0 0 {name=l222 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 800 0 0 {name=MB1 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 800 0 0 {name=MB1 L=0.5 W=15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 T {matched to MA1} -1060 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1080 770 0 0 {name=l223 lab=sum_x}
 C {lab_pin.sym} -1120 800 0 0 {name=l224 lab=refn}
 C {lab_pin.sym} -1080 830 0 0 {name=l225 lab=tail_b}
 C {lab_pin.sym} -1080 800 0 0 {name=l226 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 800 0 0 {name=MB2 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 800 0 0 {name=MB2 L=0.5 W=15 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 T {matched to MA1} -860 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 770 0 0 {name=l227 lab=sum_y}
 C {lab_pin.sym} -920 800 0 0 {name=l228 lab=inn}
@@ -277,17 +277,17 @@ C {lab_pin.sym} -1120 1200 0 0 {name=l304 lab=nbias}
 C {lab_pin.sym} -1080 1230 0 0 {name=l305 lab=vss}
 C {lab_pin.sym} -1080 1200 0 0 {name=l306 lab=vss}
 T {0.05 x the bias diode} -1040 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1200 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -800 1170 0 0 {name=l307 lab=cascode}
 C {lab_pin.sym} -800 1230 0 0 {name=l308 lab=vss}
-T {about 400 fF, holds the cascode gates while the latch kicks their drains} -760 1190 0 0 0.2 0.2 {}
-T {StrongArm input, W 0.5 for little charge into the preamplifier outputs, offset divided by the gain} -340 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M1 L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+T {about 800 fF, holds the cascode gates while the latch resets} -760 1190 0 0 0.2 0.2 {}
+T {StrongArm input, WL 0.6 um2 for offset, narrow so its drain overlap kicks the preamplifier less} -340 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=M1 L=0.6 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 C {lab_pin.sym} -380 370 0 0 {name=l239 lab=dp}
 C {lab_pin.sym} -420 400 0 0 {name=l240 lab=preamp_y}
 C {lab_pin.sym} -380 430 0 0 {name=l241 lab=tail}
 C {lab_pin.sym} -380 400 0 0 {name=l242 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M3 L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M3 L=0.6 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
 T {matched to M1} 240 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 370 0 0 {name=l243 lab=dn}
 C {lab_pin.sym} 180 400 0 0 {name=l244 lab=preamp_x}

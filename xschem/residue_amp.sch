@@ -42,7 +42,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=RS1 L=5.3 model=res_high_p
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sourcep}
 C {lab_pin.sym} 0 190 0 0 {name=l18 lab=sourcen}
 C {lab_pin.sym} -20 160 0 0 {name=l19 lab=vss}
-T {two units in parallel with three in series, same strip as R_L and R_B} 40 200 0 0 0.15 0.15 {}
+T {two units in parallel with two in series, same strip as R_L and R_B} 40 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 260 160 0 0 {name=RS2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 130 0 0 {name=l20 lab=sourcep}
 C {lab_pin.sym} 260 190 0 0 {name=l21 lab=sourcen}
@@ -53,11 +53,7 @@ C {lab_pin.sym} 520 190 0 0 {name=l24 lab=rs1}
 C {lab_pin.sym} 500 160 0 0 {name=l25 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 780 160 0 0 {name=RS4 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 130 0 0 {name=l26 lab=rs1}
-C {lab_pin.sym} 780 190 0 0 {name=l27 lab=rs2}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1040 160 0 0 {name=RS5 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 130 0 0 {name=l200 lab=rs2}
-C {lab_pin.sym} 1040 190 0 0 {name=l201 lab=sourcen}
-C {lab_pin.sym} 1020 160 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 780 190 0 0 {name=l27 lab=sourcen}
 C {lab_pin.sym} 760 160 0 0 {name=l28 lab=vss}
 T {Loads R_L to a floating midpoint, gain R_L/(R_S + 1/gm)} -20 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 320 0 0 {name=RLp1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -161,13 +157,13 @@ C {lab_pin.sym} 500 960 0 0 {name=l100 lab=sensetop}
 C {lab_pin.sym} 540 990 0 0 {name=l101 lab=cmfb}
 C {lab_pin.sym} 540 960 0 0 {name=l102 lab=vdd}
 T {matched to M14} 560 1000 0 0 0.15 0.15 {}
-T {Common-mode Miller capacitors, differential currents cancel on cmfb} -20 1040 0 0 0.3 0.3 {}
+T {Common-mode Miller capacitors from the load midpoint, which carries no differential signal} -20 1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 0 {name=l103 lab=outp}
+C {lab_pin.sym} 0 1090 0 0 {name=l103 lab=mid}
 C {lab_pin.sym} 0 1150 0 0 {name=l104 lab=cmfb}
-T {C_C 9 x 9, splits the output and cmfb poles} 40 1160 0 0 0.15 0.15 {}
+T {C_C 9 x 9 through R_L/2, off the differential output so it costs no settling} 40 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1120 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 1090 0 0 {name=l105 lab=outn}
+C {lab_pin.sym} 260 1090 0 0 {name=l105 lab=mid}
 C {lab_pin.sym} 260 1150 0 0 {name=l106 lab=cmfb}
 T {matched to C1} 300 1160 0 0 0.15 0.15 {}
 T {Metal net separator, opened by the cmfb testbench for its loop probe} -20 1200 0 0 0.3 0.3 {}

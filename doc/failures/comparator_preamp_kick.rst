@@ -38,6 +38,12 @@ from the cascodes. The minimum StrongArm input also met slow_cold (0.056 mV) but
 offset has not been checked against the fine_offset row. The cell keeps W = 0.5 um, L = 0.3 um,
 and the kick row is still not met at fast_hot.
 
+Third attempt: the StrongArm input grew to W = 2 um, L = 0.3 um for offset
+(``latch_offset.rst``), with the pairs halved to W = 15 um and the residue amplifier's
+C_C moved to its load midpoint. A scratch run of the kick bench at fast_hot gave 1.21 mV,
+now shared by the taps (1.11 mV on tap48) and the amplifier outputs (1.21 mV), with 0.11 mV
+left at the fine decision instants. The kick row stays open at fast_hot.
+
 The first version of the bench stopped with "Timestep too small" at the first clock edge
 after the 200 ns quiet stretch. The transient now has a 0.2 ns maximum step, and the clocks are
 piecewise-linear sources.
