@@ -17,18 +17,21 @@ instant at +0.35 ns and +0.65 ns, a skew of 0.88 ns and 1.70 ns against 0.45 ns.
 decision then landed outside the 4 LSB redundancy at the steep parts of the sine.
 
 Fix: reset gates four times wider (NMOS W = 16 um, PMOS W = 32 um), and the coarse clock
-now fires a few gate delays after the sampling instant instead of through a four-unit poly
-RC. The wider gates lowered alpha from 0.846 to 0.817, so one series unit was taken out of
-the degeneration (two units in parallel with two in series) and the hold gain returned to
-4.02 at tt. Scratch runs of the skew bench then gave the following.
+now fires a few gate delays after the sampling instant, with the four-unit poly RC and its
+gate capacitor taken out. The wider gates lowered alpha from 0.846 to 0.817, so one series
+unit was taken out of the degeneration (two units in parallel with two in series) and the
+hold gain returned to 4.02 at tt. Scratch runs of the skew bench gave the following.
 
-===========  =================  ===============  ==========
-Corner       coarse instant     main instant     skew
-===========  =================  ===============  ==========
-tt           +0.15 ns           -0.11 ns         0.26 ns
-slow_cold    +0.25 ns           -0.32 ns         0.57 ns
-fast_hot     +0.35 ns           +0.04 ns         0.31 ns
-===========  =================  ===============  ==========
+=====================================  ===========  ===========  ===========
+Coarse clock                           tt           slow_cold    fast_hot
+=====================================  ===========  ===========  ===========
+one poly unit and C_D                  0.26 ns      0.66 ns      0.31 ns
+C_D alone                              0.26 ns      0.57 ns      0.31 ns
+neither (kept)                         0.07 ns      0.27 ns      0.13 ns
+=====================================  ===========  ===========  ===========
 
-slow_cold still exceeds the 0.45 ns budget. ``doc/results/skew.txt`` holds the committed
+With the wider gates the main-path instant moved to -0.12 ns at tt and -0.32 ns at
+slow_cold. The coarse latches now fire before the preamplifier has settled on the input of
+the sampling instant, and the preamplifier's own lag makes the coarse decision refer to an
+instant close to the one the top plates hold. ``doc/results/skew.txt`` holds the committed
 run.
