@@ -52,7 +52,8 @@ foreach k 0 7 -7
   let tau_ns = 1e9/(2*pi*f3db)
 
   * input capacitance at inp, from its current at 10 MHz
-  meas ac current_imag find imag(i(vinp)) at=10meg
+  let input_current = imag(i(vinp))
+  meas ac current_imag find input_current at=10meg
   let cin_ff = abs(current_imag)/(2*pi*10e6)*1e15/0.5
 
   if $k eq 0

@@ -53,8 +53,8 @@ failures met so far.
 ## Using it
 
 You need the machine's EDA tools on PATH (ngspice 45 with its d_cosim Icarus shim, xschem,
-Icarus Verilog, tclsh with tcllib), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `signoff` is installed on the machine and is not part of this
+Magic, Icarus Verilog, tclsh with tcllib), the sky130A PDK under `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. `signoff` is installed on the machine and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Run the converter at the typical corner and print its codes and SNDR:
@@ -67,21 +67,31 @@ Build everything from source, run the script tests and sign off every configurat
 
 `.ci/run` installs the Debian packages the build uses and runs `make test`.
 
-One conversion of the whole converter, with the output stage co-simulated, takes about
-10 s of CPU at tt on its own (`make sim`: 11 min 36 s for 68 conversions) and 11.6 to
-12.2 s at each corner while eight runs share the machine. The whole `signoff run` took
-29 min 55 s of wall time and 149 CPU minutes on 8 cores. A CI run of `.ci/run` on a clean clone took 22 min 37 s of wall time
-(`doc/results/ci.txt`).
+The runs that are too long for CI, or that look at a design question rather than a row, are
+make targets whose results are committed under `doc/results/`, failures included.
+
+| target | what it runs |
+|---|---|
+| `make skew-run` | effective coarse-to-main skew on a 4 LSB/ns ramp at slow_cold and fast_hot |
+| `make crossings` | bias, cmfb, amplifier settling, clock timing and kick benches at the supply, temperature and passive crossings, kick and ladder at a 1.09 V and 1.11 V input common mode |
+| `make amp-settle` | residue amplifier gain at the fine decision instant, three corners |
+| `make clock-timing` | clock_gen phases, three corners |
+| `make comparator-char` | comparator thresholds, preamplifier, current and decision time |
+| `make switch-ron` | DAC and precharge gate on-resistance at slow_cold |
+| `make layout-png` | the picture of ladder_dac in `doc/` |
+
+@@CPU@@
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf cells (.sch); `xschem/draft/*.py` generate the schematics that are drawn from a device list (`make schematics`) |
+| xschem/ | leaf cells (.sch), the sources of every block |
+| layout/ | `ladder_dac.tcl`, the Magic script that draws ladder_dac (`make layout`) |
 | netlist/ | hand-written top levels, `coulisse_core.spice` and `coulisse.spice` |
-| benches/ | signoff decks, the output-stage testbench, and characterisation decks in `benches/char/` |
+| benches/ | signoff decks, the output-stage testbench, and characterisation decks in `benches/char/` with their corner headers in `benches/char/corners/` |
 | rtl/ | output_stage.sv and its d_cosim wrapper |
-| scripts/ | Tcl: code reader, spectrum, logic bench |
-| signoff/ | configuration, the copied limits, the pending list |
+| scripts/ | Tcl: code reader, spectrum, skew, logic bench, characterisation runner; the layout picture |
+| signoff/ | configurations, the copied limits, the pending list |
 | tests/ | tcltest files, `cases/` and `faults/` |
 | doc/ | datasheet, design review, design failure notes, results |
