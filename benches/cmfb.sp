@@ -132,6 +132,9 @@ echo "unity_gain_mhz = $&unity_mhz"
 echo "phase_margin_deg = $&phase_margin"
 
 * static common mode over r, top plates move by -alpha r LSB
+* close the separator again (metal1, one square), so the sweep solves the held amplifier inside
+* its loop; left open, the sweep needed gmin stepping at every point and ran past 30 minutes
+alter @r.xamp.r1[resistance] = 0.125
 dc vid -0.116 0.116 0.001
 let lsb = 0.015625
 let cm = 1000*((v(soutp) + v(soutn))/2 - v(cmref2))

@@ -7,8 +7,10 @@ ladder, which also serves as the interstage DAC. The DAC node is the bottom plat
 sampling capacitor and is precharged to the input while the converter tracks.
 
 Every figure here comes from the schematic, simulated with junction areas and estimated
-wire loads. Nothing is extracted yet, and no figure comes from a model. The run is named
-with each figure; ``signoff run`` is the whole configuration ``signoff/coulisse.toml``.
+wire loads, except where it says extracted: ladder_dac is simulated from its layout,
+extracted with C only. No figure comes from a model. The run is named with each figure;
+``signoff run`` is the whole configuration ``signoff/coulisse.toml``, run on a clean clone
+by ``.ci/run``.
 
 Ports
 -----
@@ -78,51 +80,57 @@ Performance
      - limit
      - run
    * - SNDR, 24.2 MHz, -0.5 dBFS, 64 samples
-     - 35.4 dB
-     - 30.9 dB
-     - 31.6 dB
+     - 37.1 dB
+     - 37.4 dB
+     - 40.3 dB
      - at least 35 dB
      - signoff run, sine
    * - missing codes, 128-step ramp
-     - 2
-     - 5
-     - 8
+     - 0
+     - 0
+     - 0
      - 0
      - signoff run, ramp
    * - power, supply and references
-     - 1.41 mW
-     - 0.98 mW
-     - 2.31 mW
+     - 2.52 mW
+     - 1.54 mW
+     - 4.58 mW
      - at most 3 mW at tt
      - signoff run, sine
    * - input-referred noise (estimate from .noise plus kT/C)
-     - 0.21 mV rms
-     - 0.18 mV rms
-     - 0.25 mV rms
+     - 0.23 mV rms
+     - 0.19 mV rms
+     - 0.27 mV rms
      - at most 2 mV rms
      - signoff run, noise
-   * - DAC error 4 ns after the coarse decision
+   * - DAC error 4 ns after the coarse decision, extracted
      - 0.08 LSB
-     - 0.07 LSB
-     - 0.13 LSB
+     - 0.36 LSB
+     - 0.04 LSB
      - at most 0.25 LSB
      - signoff run, ladder
-   * - ladder midpoint at the fine decision
-     - 2.55 LSB
-     - 3.75 LSB
-     - 1.89 LSB
+   * - ladder midpoint at the fine decision, extracted
+     - 0.05 LSB
+     - 0.05 LSB
+     - 0.04 LSB
      - at most 0.25 LSB
      - signoff run, ladder
    * - fine comparator offset, three sigma, 30 seeds
-     - 1.0 LSB
+     - 0.23 LSB
      -
      -
      - at most 0.25 LSB
-     - signoff sim, offset
+     - signoff run, offset
+   * - comparator kick on the taps and amplifier outputs
+     - 0.55 mV
+     - 0.26 mV
+     - 1.35 mV
+     - at most 1 mV
+     - signoff run, kick
    * - bias start-up
-     - 0.42 us
-     - 0.57 us
-     - 0.30 us
+     - 0.33 us
+     - 1.00 us
+     - 0.32 us
      - at most 2 us
      - signoff run, bias
    * - latency
@@ -133,15 +141,17 @@ Performance
      - by design
 
 Rows that miss their limit are listed, with their cause, in ``signoff/pending`` and
-``doc/design_review.rst``.
+``doc/design_review.rst``. At ff, 125 C and 1.62 V the residue gain falls to 3.27
+(``make crossings``), so the converter is not characterised at that crossing.
 
 Area
 ----
 
-The macro is not drawn yet. The device area read from the schematic netlists is about
-5,100 um2: 1,790 um2 of gate, 2,320 um2 of MIM capacitor and 1,000 um2 of poly resistor
-body. Of the MIM, 900 um2 is the vcma decoupling capacitor and 790 um2 the comparators'
-gate capacitors.
+ladder_dac is drawn: 417.9 um by 62.75 um, 26,239 um2, from its layout. The other blocks are
+not drawn. Their device area read from the schematic netlists, as an estimate, is 3,920 um2
+of gate, 10,410 um2 of MIM capacitor and 1,010 um2 of poly resistor body. Of the MIM,
+8,800 um2 is the comparators' cascode-gate capacitors, which can sit over the comparator
+devices, and 900 um2 the vcma decoupling capacitor.
 
 Timing
 ------

@@ -25,30 +25,38 @@ output stage corrects bubbles and registers the 6-bit code.
 
 ## Results
 
-Every figure below comes from the schematic (xschem cells with junction areas and
-estimated wire loads). Nothing is extracted yet, and the real-number model does not exist
-yet. The run is the whole configuration, `signoff run signoff/coulisse.toml`, except the
-fine offset, which is `signoff sim signoff/coulisse.toml offset --corner tt`.
+The figures below come from one clean-clone run of `.ci/run`, which runs `signoff run` on
+both configurations (`doc/results/ci.txt`). The bench that makes each figure is named in
+the second column. Blocks are simulated from their xschem schematics with junction areas and
+estimated wire loads, and ladder_dac from its layout, extracted with C only (marked
+extracted). The real-number model does not exist yet.
 
-| figure | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|
-| SNDR, 64 samples at 24.2 MHz, -0.5 dBFS (sine) | 35.41 dB | 30.92 dB | 31.61 dB | at least 35 dB |
-| missing codes on the 128-step ramp (ramp) | 2 | 5 | 8 | 0 |
-| power from supply and references (sine) | 1.41 mW | 0.98 mW | 2.31 mW | at most 3 mW at tt |
-| DAC error 4 ns after the coarse decision (ladder) | 0.079 LSB | 0.073 LSB | 0.133 LSB | at most 0.25 LSB |
-| ladder midpoint at the fine decision (ladder) | 2.55 LSB | 3.75 LSB | 1.89 LSB | at most 0.25 LSB |
-| fine comparator offset, three sigma of 30 seeds (offset) | 0.997 LSB | | | at most 0.25 LSB |
-| input-referred noise, estimate from .noise plus kT/C (noise) | 0.21 mV | 0.18 mV | 0.25 mV | at most 2 mV rms |
-| common-mode loop phase margin (cmfb) | 79.0 deg | 82.5 deg | 78.6 deg | at least 60 deg |
-| bias start-up, worst of three cases (bias) | 0.42 us | 0.57 us | 0.30 us | at most 2 us |
-| output stage bench failures, unknown outputs (logic, Icarus) | 0, 0 | | | 0, 0 |
+| figure | bench | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| SNDR, 64 samples at 24.2 MHz, -0.5 dBFS | sine | 37.11 dB | 37.36 dB | 40.29 dB | at least 35 dB |
+| SNDR at ss, -40 C, 1.98 V | sine | | @@CCHS@@ | | at least 35 dB |
+| missing codes on the 128-step ramp | ramp | 0 | 0 | 0 | 0 |
+| power from supply and references | sine | 2.52 mW | 1.54 mW | 4.58 mW | at most 3 mW at tt |
+| DAC error 4 ns after the coarse decision, extracted | ladder | 0.083 LSB | 0.362 LSB | 0.042 LSB | at most 0.25 LSB |
+| ladder midpoint at the fine decision, extracted | ladder | 0.053 LSB | 0.046 LSB | 0.039 LSB | at most 0.25 LSB |
+| fine comparator offset, three sigma of 30 seeds | offset | 0.225 LSB | | | at most 0.25 LSB |
+| input-referred noise, estimate from .noise plus kT/C | noise | 0.227 mV | 0.195 mV | 0.271 mV | at most 2 mV rms |
+| common-mode loop phase margin | cmfb | 86.4 deg | 84.4 deg | 83.6 deg | at least 60 deg |
+| output common mode at ss, -40 C, 1.98 V | cmfb | | 1.23 mV | | at most 5 mV |
+| bias start-up | bias | 0.33 us | 1.00 us | 0.32 us | at most 2 us |
+| bias start-up at ff, 125 C, 1.62 V | bias | | | 0.39 us | at most 2 us |
+| largest tap or amplifier-output kick | kick | 0.55 mV | 0.26 mV | 1.35 mV | at most 1 mV |
+| interstage DAC step, ladder_dac alone, extracted | dac_step | @@DS@@ | at most 0.25 LSB |
+| output stage bench failures, unknown outputs (Icarus) | logic | 0, 0 | | | 0, 0 |
 
-The converter meets its typical-corner row (convert_typical). The rows it misses, and the
-parts not built yet (the model, the ladder layout, the logic flow and two planted faults),
-are listed with their reasons in `signoff/pending`, which `signoff run` prints; the verdict
-is SIGNOFF OPEN until they are closed. `doc/design_review.rst` has the review findings and
-the corner table, `doc/datasheet.rst` the datasheet, and `doc/failures/` the design
-failures met so far.
+ladder_dac has zero DRC errors and matches its schematic in LVS (`signoff/ladder_dac.toml`,
+26,239 um2). Two rows miss their limit. The kick reaches 1.35 mV at fast_hot, and the DAC
+error reaches 0.362 LSB at slow_cold, where the precharge gates' charge enlarges the DAC
+step (`doc/failures/precharge_injection.rst`). Both stand in `signoff/pending` with the
+parts not built yet (the model and its rows, the logic flow and the degeneration fault),
+and the verdict of `signoff/coulisse.toml` is SIGNOFF OPEN until they are closed.
+`doc/design_review.rst` has the review findings and the corner table, `doc/datasheet.rst` the
+datasheet, and `doc/failures/` the design failures met so far.
 
 ## Using it
 
