@@ -115,8 +115,8 @@ Performance
      - 0.04 LSB
      - at most 0.25 LSB
      - signoff run, ladder
-   * - fine comparator offset, three sigma, 30 seeds
-     - 0.23 LSB
+   * - fine comparator offset, mean plus or minus three sigma, 30 seeds
+     - -0.24 to +0.22 LSB
      -
      -
      - at most 0.25 LSB

@@ -133,8 +133,11 @@ Findings
        pairs were halved to W = 15 um, and the common-mode Miller capacitors moved from the
        outputs to the load midpoint, which carries no differential signal
        (``doc/failures/residue_amp_real_load.rst``).
-     - ``make amp-settle`` (``doc/results/amp_settle.txt``): gain at the fine decision at
-       each corner. The whole converter reads it through the ladder and sine benches.
+     - ``make amp-settle`` (``doc/results/amp_settle.txt``): gain at the fine decision 3.969 at
+       tt, 4.022 at slow_cold and 3.706 at fast_hot, within 0.82 %, 1.26 % and 0.86 % of its
+       final value. Settling misses 1 % at slow_cold by a quarter of a percent, and fast_hot
+       misses the 3 % gain budget, because the static gain itself falls there. The converter
+       meets convert and missing_codes at all three corners regardless (see `Corner status`_).
    * - K3
      - The ladder bench took its rest value at the sampling edge, which already held up to
        22 mV of kick.
@@ -214,7 +217,7 @@ layout with C only.
      - at least 35
    * - convert_cold_high_supply (sine at ss, -40 C, 1.98 V), dB
      -
-     - @@CCHS@@
+     - 36.72
      -
      - at least 35
    * - power (sine), mW
@@ -277,8 +280,8 @@ layout with C only.
      - 1.00
      - 0.32 (0.39 at 1.62 V)
      - at most 2
-   * - fine_offset (offset, 30 seeds, three sigma), LSB
-     - 0.225
+   * - fine_offset (offset, 30 seeds, mean plus or minus three sigma), LSB
+     - -0.237 to +0.220
      -
      -
      - at most 0.25

@@ -34,19 +34,19 @@ extracted). The real-number model does not exist yet.
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | SNDR, 64 samples at 24.2 MHz, -0.5 dBFS | sine | 37.11 dB | 37.36 dB | 40.29 dB | at least 35 dB |
-| SNDR at ss, -40 C, 1.98 V | sine | | @@CCHS@@ | | at least 35 dB |
+| SNDR at ss, -40 C, 1.98 V | sine | | 36.72 dB | | at least 35 dB |
 | missing codes on the 128-step ramp | ramp | 0 | 0 | 0 | 0 |
 | power from supply and references | sine | 2.52 mW | 1.54 mW | 4.58 mW | at most 3 mW at tt |
 | DAC error 4 ns after the coarse decision, extracted | ladder | 0.083 LSB | 0.362 LSB | 0.042 LSB | at most 0.25 LSB |
 | ladder midpoint at the fine decision, extracted | ladder | 0.053 LSB | 0.046 LSB | 0.039 LSB | at most 0.25 LSB |
-| fine comparator offset, three sigma of 30 seeds | offset | 0.225 LSB | | | at most 0.25 LSB |
+| fine comparator offset, mean plus or minus three sigma of 30 seeds | offset | -0.237 to +0.220 LSB | | | at most 0.25 LSB |
 | input-referred noise, estimate from .noise plus kT/C | noise | 0.227 mV | 0.195 mV | 0.271 mV | at most 2 mV rms |
 | common-mode loop phase margin | cmfb | 86.4 deg | 84.4 deg | 83.6 deg | at least 60 deg |
 | output common mode at ss, -40 C, 1.98 V | cmfb | | 1.23 mV | | at most 5 mV |
 | bias start-up | bias | 0.33 us | 1.00 us | 0.32 us | at most 2 us |
 | bias start-up at ff, 125 C, 1.62 V | bias | | | 0.39 us | at most 2 us |
 | largest tap or amplifier-output kick | kick | 0.55 mV | 0.26 mV | 1.35 mV | at most 1 mV |
-| interstage DAC step, ladder_dac alone, extracted | dac_step | @@DS@@ | at most 0.25 LSB |
+| interstage DAC step, ladder_dac alone, extracted | dac_step | 0.038 LSB | 0.120 LSB | 0.011 LSB | at most 0.25 LSB |
 | output stage bench failures, unknown outputs (Icarus) | logic | 0, 0 | | | 0, 0 |
 
 ladder_dac has zero DRC errors and matches its schematic in LVS (`signoff/ladder_dac.toml`,
@@ -88,7 +88,12 @@ make targets whose results are committed under `doc/results/`, failures included
 | `make switch-ron` | DAC and precharge gate on-resistance at slow_cold |
 | `make layout-png` | the picture of ladder_dac in `doc/` |
 
-@@CPU@@
+One conversion of the whole converter, with the output stage co-simulated, takes about 23 s
+of wall time on one thread while eight runs share the machine (sine: 27 min for 68
+conversions; ramp: 52 min for 132). The ramp is therefore the longest run of CI, and a
+clean-clone run of `.ci/run` takes over an hour (`doc/results/ci.txt`), against the 30
+minutes CI aims at. The offset bench's ramp was narrowed to half its length for the same
+reason.
 
 ## Layout of the repository
 
