@@ -42,7 +42,13 @@ Third attempt: the StrongArm input grew to W = 2 um, L = 0.3 um for offset
 (``latch_offset.rst``), with the pairs halved to W = 15 um and the residue amplifier's
 C_C moved to its load midpoint. A scratch run of the kick bench at fast_hot gave 1.21 mV,
 now shared by the taps (1.11 mV on tap48) and the amplifier outputs (1.21 mV), with 0.11 mV
-left at the fine decision instants. The kick row stays open at fast_hot.
+left at the fine decision instants. The waveforms showed the worst departure at the reset edge:
+the StrongArm's drains return to vdd and lift both preamplifier outputs by about 150 mV through
+the input devices' overlap, the cascode gate moves 4 mV, and the pair tails follow. A narrower
+StrongArm input of the same area (W = 1 um, L = 0.6 um) gave 1.11 mV and a 20 x 20 um cascode
+gate capacitor 1.02 mV in scratch runs, and the cell keeps both. With the wider sampler reset
+gates of ``sampler_reset_lag.rst`` the clean-clone run gave 0.55 mV at tt, 0.26 mV at slow_cold
+and 1.35 mV at fast_hot. The kick row stays open at fast_hot.
 
 The first version of the bench stopped with "Timestep too small" at the first clock edge
 after the 200 ns quiet stretch. The transient now has a 0.2 ns maximum step, and the clocks are

@@ -15,3 +15,5 @@ a static, cascoded preamplifier whose pairs each compare one input with one refe
 (``xschem/comparator.sch``), so no clocked edge reaches the gates and nothing in front of them
 can mismatch. The same bench over the same 30 seeds then gave 0.195 LSB at three sigma
 (0.065 LSB sigma, about 4.1 mV at the comparator pins), inside the 0.25 LSB limit.
+That figure was for StrongArm inputs of W = 1 um. Cutting them for kick later broke the row
+again, see ``latch_offset.rst``.

@@ -22,7 +22,9 @@ pairs W = 15 um, StrongArm W = 4 um                    3.51 mV             0.168
 The StrongArm, not the pairs, set the offset. Its L = 0.3 um devices had a fifth of the
 area the preamplifier gain of about 4.8 can hide.
 
-Fix: StrongArm inputs of W = 2 um, L = 0.3 um. The pairs were halved to W = 15 um at the
-same time to unload the residue amplifier (``residue_amp_real_load.rst``), which still leaves
-the cell near 3.8 mV sigma against its 4.5 mV budget. The larger StrongArm moves the taps
-more when the latches fire, see ``comparator_preamp_kick.rst``.
+Fix: StrongArm inputs of 0.6 um2, first W = 2 um, L = 0.3 um, and then W = 1 um, L = 0.6 um,
+which gave the same spread in the scratch Monte Carlo (3.93 mV) with half the drain overlap
+for kick (``comparator_preamp_kick.rst``). The pairs were halved to W = 15 um at the same time
+to unload the residue amplifier (``residue_amp_real_load.rst``). The clean-clone run of
+``signoff run`` then gave fine_offset from -0.237 to +0.220 LSB (mean plus or minus three
+sigma of 30 seeds), inside the 0.25 LSB limit with little margin.
