@@ -131,19 +131,20 @@ let unity_mhz = unity_hz/1e6
 echo "unity_gain_mhz = $&unity_mhz"
 echo "phase_margin_deg = $&phase_margin"
 
-* static common mode over r, top plates move by -alpha r LSB
+* static common mode over r = -8..8 in 1 LSB steps, top plates move by -alpha r LSB
 * close the separator again (metal1, one square), so the sweep solves the held amplifier inside
-* its loop; left open, the sweep needed gmin stepping at every point and ran past 30 minutes
+* its loop. Under the sign-off command every point of the sweep still needs gmin stepping, so
+* it takes 1 LSB steps
 alter @r.xamp.r1[resistance] = 0.125
-dc vid -0.116 0.116 0.001
+dc vid -0.116 0.116 0.0145
 let lsb = 0.015625
 let cm = 1000*((v(soutp) + v(soutn))/2 - v(cmref2))
 let cm_max = vecmax(abs(cm))
-meas dc cm_r_m8 find cm at=0.116
+meas dc cm_r_m8 find cm at=0.1159
 meas dc cm_r_m4 find cm at=0.058
 meas dc cm_r_0 find cm at=0
 meas dc cm_r_p4 find cm at=-0.058
-meas dc cm_r_p8 find cm at=-0.116
+meas dc cm_r_p8 find cm at=-0.1159
 echo "cm_error_mv_r_minus8 = $&cm_r_m8"
 echo "cm_error_mv_r_minus4 = $&cm_r_m4"
 echo "cm_error_mv_r_0 = $&cm_r_0"
