@@ -156,23 +156,25 @@ devices, and 900 um2 the vcma decoupling capacitor.
 Timing
 ------
 
-All times are from the falling clk edge at tt, from ``benches/char/clock_gen_timing.sp``
-and the ladder bench.
+All times are from the falling clk edge at tt, from ``make clock-timing``
+(``doc/results/clock_gen_timing.txt``), which was run at tt only on the present cells.
 
 .. list-table::
    :header-rows: 1
 
    * - event
      - time
-   * - top-plate reset opens (sampling instant)
-     - 0.62 ns
+   * - top-plate reset opens (sampling instant, rst_b)
+     - 0.31 ns
    * - coarse comparators fire
-     - 0.06 ns after the sampling instant
-   * - last coarse decision
-     - 1.6 to 1.9 ns after the sampling edge
+     - 0.40 ns after the sampling instant
+   * - precharge gates open
+     - 0.65 ns after the sampling instant
    * - fine comparators fire
-     - clk rising, 10 ns
+     - 0.94 ns after clk rises
    * - end of conversion
-     - fine completion, or 1.8 ns after fclk as a fallback
+     - fine completion, or 1.48 ns after fclk as a fallback
+   * - tracking
+     - 7.11 ns
    * - code registered
      - clk rising, 30 ns
