@@ -171,8 +171,9 @@ Findings
      - The chain of DAC, amplifier and preamplifier misses 1 % settling at slow_cold.
      - costs margin
      - fclk is clk rising delayed by an RC of res_high_po and MIM, so it moves later at
-       slow_cold (1.47 ns after clk rising in ``make clock-timing``) and buys settling time
-       there. Tracking still lasts 5.78 ns at slow_cold (at least 5.5 ns).
+       slow_cold (1.47 ns after clk rising in ``make clock-timing`` on the earlier cells) and
+       buys settling time there. Tracking lasted 5.78 ns at slow_cold on those cells (at least
+       5.5 ns); on the present cells only tt was run (7.11 ns).
      - ``make amp-settle`` and ``make clock-timing`` at slow_cold; sine at slow_cold.
    * - R16
      - Kick through an uncascoded preamplifier is divided by C_out/Cgd, not by the gain.
