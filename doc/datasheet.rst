@@ -10,7 +10,8 @@ Every figure here comes from the schematic, simulated with junction areas and es
 wire loads, except where it says extracted: ladder_dac is simulated from its layout,
 extracted with C only. No figure comes from a model. The run is named with each figure;
 ``signoff run`` is the whole configuration ``signoff/coulisse.toml``, run on a clean clone
-by ``.ci/run``.
+by ``.ci/run`` (the first run in ``doc/results/ci.txt``), and ``make clock-timing`` and
+``make crossings`` are the make targets of the same names.
 
 Ports
 -----

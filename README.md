@@ -25,8 +25,9 @@ output stage corrects bubbles and registers the 6-bit code.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run`, which runs `signoff run` on
-both configurations (`doc/results/ci.txt`). The bench that makes each figure is named in
+The figures below come from the first clean-clone run of `.ci/run`, which runs `signoff run`
+(`doc/results/ci.txt`). That run stopped at `signoff/coulisse.toml`, so the dac_step row comes
+from `signoff run signoff/ladder_dac.toml` in the working tree (SIGNOFF PASS). The bench that makes each figure is named in
 the second column. Blocks are simulated from their xschem schematics with junction areas and
 estimated wire loads, and ladder_dac from its layout, extracted with C only (marked
 extracted). The real-number model does not exist yet.
@@ -46,7 +47,7 @@ extracted). The real-number model does not exist yet.
 | bias start-up | bias | 0.33 us | 1.00 us | 0.32 us | at most 2 us |
 | bias start-up at ff, 125 C, 1.62 V | bias | | | 0.39 us | at most 2 us |
 | largest tap or amplifier-output kick | kick | 0.55 mV | 0.26 mV | 1.35 mV | at most 1 mV |
-| interstage DAC step, ladder_dac alone, extracted | dac_step | 0.038 LSB | 0.120 LSB | 0.011 LSB | at most 0.25 LSB |
+| interstage DAC step, ladder_dac alone, extracted (ladder_dac.toml, working tree) | dac_step | 0.038 LSB | 0.120 LSB | 0.011 LSB | at most 0.25 LSB |
 | output stage bench failures, unknown outputs (Icarus) | logic | 0, 0 | | | 0, 0 |
 
 ladder_dac has zero DRC errors and matches its schematic in LVS (`signoff/ladder_dac.toml`,
