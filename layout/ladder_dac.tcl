@@ -1,6 +1,7 @@
 # Ladder and interstage DAC
 
-set pitch 6.3
+set pitch 12.6
+set strip_pitch 6.3
 set units 64
 set tg_row -13.5
 set pre_row -30.5
@@ -43,7 +44,7 @@ proc device {cell kind params} {
     save $cell
 }
 
-device ladder_res_unit sky130_fd_pr__res_high_po_5p73 {l 1.24 guard 0}
+device ladder_res_strip sky130_fd_pr__res_high_po_5p73 {l 1.24 guard 0}
 device ladder_nfet_dac sky130_fd_pr__nfet_01v8_lvt {w 15 l 0.15 topc 0 guard 0}
 device ladder_pfet_dac sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.35 topc 0 guard 1}
 device ladder_nfet_pre sky130_fd_pr__nfet_01v8_lvt {w 50 l 0.15 topc 0 guard 0}
@@ -86,6 +87,14 @@ proc gate_cell {cell nfet pfet width strap_end} {
     return [list $yd $yn $yp]
 }
 
+# Join two strips at both heads into one unit
+load ladder_res_unit -silent
+place ladder_res_strip [expr {-$strip_pitch / 2}] 0
+place ladder_res_strip [expr {$strip_pitch / 2}] 0
+rect metal1 [expr {-$strip_pitch / 2}] -2.4 [expr {$strip_pitch / 2}] -0.8
+rect metal1 [expr {-$strip_pitch / 2}] 0.8 [expr {$strip_pitch / 2}] 2.4
+save ladder_res_unit
+
 set dac_ends [gate_cell ladder_gate_dac ladder_nfet_dac ladder_pfet_dac 15 0.2]
 set pre_ends [gate_cell ladder_gate_pre ladder_nfet_pre ladder_pfet_pre 50 -1.0]
 
@@ -115,7 +124,7 @@ for {set i 0} {$i <= $units + 1} {incr i} {
 # Short each dummy, which the first and last links tie to vrefn and vrefp
 foreach i [list 0 [expr {$units + 1}]] {
     set x [expr {$i * $pitch}]
-    rect metal1 [expr {$x - 2.845}] -2.64 [expr {$x + 2.845}] 2.64
+    rect metal1 [expr {$x - $strip_pitch / 2 - 2.845}] -2.64 [expr {$x + $strip_pitch / 2 + 2.845}] 2.64
 }
 
 # Link the units, even junctions at the bottom heads and odd ones at the top
@@ -128,8 +137,8 @@ for {set k 0} {$k <= $units} {incr k} {
         rect metal1 $x1 0.8 $x2 2.4
     }
 }
-set xleft -4.2
-set xright [expr {($units + 1) * $pitch + 4.2}]
+set xleft [expr {-$strip_pitch / 2 - 4.2}]
+set xright [expr {($units + 1) * $pitch + $strip_pitch / 2 + 4.2}]
 pin vrefn metal1 [expr {0.5 * $pitch - 0.3}] -2.4 [expr {0.5 * $pitch + 0.3}] -0.8
 pin vrefp metal1 [expr {($units + 0.5) * $pitch - 0.3}] -2.4 [expr {($units + 0.5) * $pitch + 0.3}] -0.8
 
