@@ -7,7 +7,7 @@ CELLS := comparator ladder_dac sampler residue_amp bias clock_gen dac_decoder
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim clean switch-ron
+.PHONY: all netlists test unit signoff sim clean switch-ron flow
 
 all: netlists rtl
 
@@ -40,6 +40,10 @@ signoff: netlists rtl layout
 
 clean:
 	rm -rf build
+
+# Place and route the output stage with the stock flow, in build/flow
+flow:
+	tclsh flow/run_flow.tcl
 
 # Switch on-resistance over 0.85 to 1.35 V at slow_cold
 switch-ron:
@@ -145,3 +149,18 @@ crossings: netlists rtl layout
 	       grep -v '^run_char:' build/char/crossings/$$name.txt; \
 	   done; } > doc/results/crossings.txt
 	@cat doc/results/crossings.txt
+
+# Model spectrum, DNL and INL, and the ramp against the model, from signoff runs at tt
+# matplotlib comes from PyPI into a venv of its own. doc/results/plots.txt records the runs.
+.PHONY: plots
+PLOT_VENV := build/plot-venv
+plots: netlists rtl layout
+	@test -x $(PLOT_VENV)/bin/python || { python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q matplotlib numpy; }
+	@mkdir -p doc/results
+	signoff sim signoff/coulisse.toml model --corner tt > build/plots_model.log 2>&1
+	signoff sim signoff/coulisse.toml ramp --corner tt > build/plots_ramp.log 2>&1
+	$(PLOT_VENV)/bin/python scripts/plots.py build/signoff/coulisse.sim.model/spec/model/tt \
+	    build/signoff/coulisse.sim.ramp/spec/ramp/tt doc
+	@{ echo "Plots in doc/ from signoff sim at tt (model and ramp benches), ladder_dac extracted"; \
+	   grep -h '^row' build/plots_model.log build/plots_ramp.log; } > doc/results/plots.txt
+	@cat doc/results/plots.txt

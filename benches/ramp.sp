@@ -10,9 +10,12 @@ Rrp vrp_src vrefp 20
 Rrn vrn_src vrefn 20
 
 * staircase generator, one step a conversion, moved 7 ns before each sampling edge
-* conversion m samples on the clk fall at 10 + 20m ns and carries step n = m - 4
+* Conversion m samples on the clk fall at 10 + 20m ns and carries step n = first_step + m - 4.
+* A run of part of the ramp starts with the four steps before its first one, so each
+* converted step follows the same history as in a whole run.
 .param lsb = '1/64'
-.func step(t) 'min(max(floor((t - 3e-9)/20e-9) - 4, 0), 127)'
+.param first_step = 0 steps = 128
+.func step(t) 'min(max(floor((t - 3e-9)/20e-9) - 4 + first_step, 0), 127)'
 Bp vinp_src 0 v = '{vcm} + 0.5*lsb*(-32 + (step(time) + 0.5)/2)'
 Bn vinn_src 0 v = '{vcm} - 0.5*lsb*(-32 + (step(time) + 0.5)/2)'
 Rinp vinp_src vinp 200
@@ -27,25 +30,27 @@ XD2n clk clk_m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps
 XD2p clk clk_m vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .csparam vdd_v = 'vdd'
+.csparam first = 'first_step'
+.csparam count = 'steps'
 Vrstn rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 
 Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 coulisse
 
 .option klu
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 0.1n 2670n
 
 .control
 set num_threads=1
-run
+let tstop = 10e-9 + (count + 4)*20e-9 + 40e-9
+tran 0.1n $&tstop
 
 * write one code a step
 echo "# coulisse code log" > codes.log
 echo "# columns: step input_lsb code5 code4 code3 code2 code1 code0" >> codes.log
 let m = 4
-while m < 132
+while m < count + 4
   let tread = 10e-9 + m*20e-9 + 38e-9
-  let step = m - 4
+  let step = first + m - 4
   let x = -32 + (step + 0.5)/2
   set line = "$&step $&x"
   foreach b 5 4 3 2 1 0

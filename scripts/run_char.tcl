@@ -2,6 +2,7 @@
 # Characterisation runs at named corners
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts deck.tcl]
 
 proc usage {} {
     puts stderr "usage: run_char.tcl DECK CORNER ?CORNER ...?"
@@ -18,43 +19,6 @@ if {![file readable $deck]} {
     exit 1
 }
 
-# Copy a deck into the run folder as an include file. A sign-off deck's title line is
-# dropped, and its own includes of the top levels are pointed at the project, with
-# $ROOT resolved as the sign-off command does.
-proc body_copy {deck folder} {
-    global root
-    set channel [open $deck r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set first [string trim [lindex $lines 0]]
-    if {$first ne "" && ![string match {[*.]*} $first]} {
-        set lines [lrange $lines 1 end]
-    }
-    set body {}
-    foreach line $lines {
-        if {[regexp {^\.include\s+netlist/(\S+)} $line -> top]} {
-            if {$top eq "coulisse_core.spice"} {
-                continue
-            }
-            set source [open [file join $root netlist $top] r]
-            set text [string map [list {$ROOT} $root] [read $source]]
-            close $source
-            set target [file join $folder $top]
-            set sink [open $target w]
-            puts -nonewline $sink $text
-            close $sink
-            set line ".include $target"
-        } elseif {[string match {.end} [string trim $line]]} {
-            continue
-        }
-        lappend body $line
-    }
-    set copy [file join $folder deck.sp]
-    set channel [open $copy w]
-    puts $channel [join $body \n]
-    close $channel
-    return $copy
-}
 
 set failures 0
 foreach corner [lrange $argv 1 end] {
@@ -75,7 +39,7 @@ foreach corner [lrange $argv 1 end] {
         puts $channel ".include $cell"
     }
     puts $channel ".include [file join $root netlist coulisse_core.spice]"
-    puts $channel ".include [body_copy $deck $folder]"
+    puts $channel ".include [deck::body $deck $folder deck.sp coulisse_core.spice]"
     puts $channel ".end"
     close $channel
 
