@@ -150,17 +150,19 @@ crossings: netlists rtl layout
 	   done; } > doc/results/crossings.txt
 	@cat doc/results/crossings.txt
 
-# Model spectrum, DNL and INL, and the ramp against the model, from signoff runs at tt
-# matplotlib comes from PyPI into a venv of its own. doc/results/plots.txt records the runs.
+# Model spectrum, DNL and INL, and the ramp against the model, from the tt runs of the last
+# signoff run of signoff/coulisse.toml (make test). matplotlib comes from PyPI into a venv of
+# its own. doc/results/plots.txt records the figures of the runs plotted.
 .PHONY: plots
 PLOT_VENV := build/plot-venv
-plots: netlists rtl layout
+PLOT_RUNS := build/signoff/coulisse/spec
+plots:
+	@test -d $(PLOT_RUNS)/model/tt -a -d $(PLOT_RUNS)/ramp/tt || \
+	    { echo "plots: no tt runs of the model and ramp benches under $(PLOT_RUNS); run make test first"; exit 1; }
 	@test -x $(PLOT_VENV)/bin/python || { python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q matplotlib numpy; }
 	@mkdir -p doc/results
-	signoff sim signoff/coulisse.toml model --corner tt > build/plots_model.log 2>&1
-	signoff sim signoff/coulisse.toml ramp --corner tt > build/plots_ramp.log 2>&1
-	$(PLOT_VENV)/bin/python scripts/plots.py build/signoff/coulisse.sim.model/spec/model/tt \
-	    build/signoff/coulisse.sim.ramp/spec/ramp/tt doc
-	@{ echo "Plots in doc/ from signoff sim at tt (model and ramp benches), ladder_dac extracted"; \
-	   grep -h '^row' build/plots_model.log build/plots_ramp.log; } > doc/results/plots.txt
+	$(PLOT_VENV)/bin/python scripts/plots.py $(PLOT_RUNS)/model/tt $(PLOT_RUNS)/ramp/tt doc
+	@{ echo "Plots in doc/ from the tt runs of the model and ramp benches in signoff run signoff/coulisse.toml"; \
+	   echo "(block parameters from the schematics with ladder_dac extracted)"; \
+	   grep -E '^(sndr|dnl_stretch|agreement|missing_codes),tt,' $(PLOT_RUNS)/values.csv; } > doc/results/plots.txt
 	@cat doc/results/plots.txt
