@@ -6,12 +6,12 @@ flash and a 4-bit fine flash with one bit of redundancy share one 64-segment res
 ladder, which also serves as the interstage DAC. The DAC node is the bottom plate of the
 sampling capacitor and is precharged to the input while the converter tracks.
 
-Every figure here comes from the schematic, simulated with junction areas and estimated
-wire loads, except where it says extracted: ladder_dac is simulated from its layout,
-extracted with C only. No figure comes from a model. The run is named with each figure;
-``signoff run`` is the whole configuration ``signoff/coulisse.toml``, run on a clean clone
-by ``.ci/run`` (the first run in ``doc/results/ci.txt``), and ``make clock-timing`` and
-``make crossings`` are the make targets of the same names.
+Every figure names its source. Transistor figures come from the schematics, simulated with
+junction areas and estimated wire loads, with ladder_dac extracted from its layout (C only).
+Model figures come from the real-number model in ``model/``, whose parameters are taken at
+the same corner by block runs inside the model and ramp benches. Unless a row says otherwise
+the run is ``signoff run signoff/coulisse.toml`` on a clean clone by ``.ci/run``
+(``doc/results/ci.txt``).
 
 Ports
 -----
@@ -28,7 +28,7 @@ Ports
        differential full scale
    * - vrefp, vrefn
      - analog in
-     - ladder references, 1.35 V and 0.85 V
+     - ladder references, 1.35 V and 0.85 V, about 111 uA through the ladder
    * - clk
      - in
      - 50 MHz, 50 % duty; the falling edge samples
@@ -43,7 +43,9 @@ Ports
      - 1.62 to 1.98 V
 
 The code is clamp(floor(x) + 32, 0, 63) for a differential input of x LSB, one LSB being
-15.625 mV.
+15.625 mV. The benches drive the inputs through 200 Ohm and the references through 20 Ohm.
+The reference resistance compresses the ladder by about 0.9 %, which the model carries in its
+DAC levels and thresholds.
 
 Operating conditions
 --------------------
@@ -75,107 +77,282 @@ Performance
    :header-rows: 1
 
    * - parameter
+     - source
      - tt
      - slow_cold
      - fast_hot
      - limit
-     - run
-   * - SNDR, 24.2 MHz, -0.5 dBFS, 64 samples
-     - 37.1 dB
-     - 37.4 dB
-     - 40.3 dB
+   * - SNDR, 24.2 MHz, -0.5 dBFS, 64 samples (sine)
+     - transistors
+     - 37.29 dB
+     - 36.98 dB
+     - 40.28 dB
      - at least 35 dB
-     - signoff run, sine
-   * - missing codes, 128-step ramp
+   * - SNDR, 24.9 MHz, -0.5 dBFS, 4096 samples (model)
+     - model
+     - 37.58 dB
+     - 37.35 dB
+     - 37.10 dB
+     - at least 35 dB (36.5 dB stretch)
+   * - largest DNL, 4096-sample ramp histogram (model)
+     - model
+     - 0.073 LSB
+     - 0.140 LSB
+     - 0.235 LSB
+     - within 0.5 LSB (stretch)
+   * - missing codes, 128-step ramp (ramp)
+     - transistors
      - 0
      - 0
      - 0
      - 0
-     - signoff run, ramp
-   * - power, supply and references
-     - 2.52 mW
-     - 1.54 mW
-     - 4.58 mW
+   * - largest model and transistor code difference on the same ramp (ramp)
+     - both
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - at most 1 LSB
+   * - power, supply and references (sine)
+     - transistors
+     - 2.55 mW
+     - 1.57 mW
+     - 4.62 mW
      - at most 3 mW at tt
-     - signoff run, sine
-   * - input-referred noise (estimate from .noise plus kT/C)
-     - 0.23 mV rms
-     - 0.19 mV rms
-     - 0.27 mV rms
+   * - input-referred noise, estimate from .noise plus kT/C (noise)
+     - transistors
+     - 0.227 mV rms
+     - 0.195 mV rms
+     - 0.271 mV rms
      - at most 2 mV rms
-     - signoff run, noise
-   * - DAC error 4 ns after the coarse decision, extracted
-     - 0.08 LSB
-     - 0.36 LSB
-     - 0.04 LSB
+   * - DAC error 4 ns after the coarse decision (ladder)
+     - extracted ladder
+     - 0.034 LSB
+     - 0.063 LSB
+     - 0.012 LSB
      - at most 0.25 LSB
-     - signoff run, ladder
-   * - ladder midpoint at the fine decision, extracted
-     - 0.05 LSB
-     - 0.05 LSB
-     - 0.04 LSB
+   * - ladder midpoint at the fine decision (ladder)
+     - extracted ladder
+     - 0.013 LSB
+     - 0.015 LSB
+     - 0.011 LSB
      - at most 0.25 LSB
-     - signoff run, ladder
-   * - fine comparator offset, mean plus or minus three sigma, 30 seeds
-     - -0.24 to +0.22 LSB
+   * - fine comparator offset, mean plus or minus three sigma, 30 seeds (offset)
+     - transistors
+     - -0.219 to +0.257 LSB
      -
      -
      - at most 0.25 LSB
-     - signoff run, offset
-   * - comparator kick on the taps and amplifier outputs
-     - 0.55 mV
-     - 0.26 mV
-     - 1.35 mV
+   * - comparator kick on the taps and amplifier outputs (kick)
+     - transistors
+     - 0.53 mV
+     - 0.25 mV
+     - 1.39 mV
      - at most 1 mV
-     - signoff run, kick
-   * - bias start-up
+   * - common-mode loop phase margin (cmfb)
+     - transistors
+     - 86.4 deg
+     - 84.4 deg
+     - 83.6 deg
+     - at least 60 deg
+   * - bias start-up (bias)
+     - transistors
      - 0.33 us
      - 1.00 us
      - 0.32 us
      - at most 2 us
-     - signoff run, bias
    * - latency
+     - design
      - 1.5 cycles
      - 1.5 cycles
      - 1.5 cycles
      -
-     - by design
 
-Rows that miss their limit are listed, with their cause, in ``signoff/pending`` and
-``doc/design_review.rst``. At ff, 125 C and 1.62 V the residue gain falls to 3.27
-(``make crossings``), so the converter is not characterised at that crossing.
+At ss, -40 C and 1.98 V the sine gives 36.81 dB and the output common mode
+stays within 1.23 mV of tap32. At ff, 125 C and 1.62 V the bias starts in
+0.39 us. At that crossing the residue gain falls to 3.27 and the kick
+reaches 1.12 mV (``make crossings``, ``doc/results/crossings.txt``), so the converter is not
+characterised there. Rows that miss their limit are listed, with their cause, in
+``signoff/pending``. The kick row misses at fast_hot, and the fine offset's upper three-sigma
+edge misses by 0.007 LSB.
+
+The model takes these block parameters at each corner (model bench, printed beside its
+figures). The thresholds are found by bisection with each comparator on the real ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - ideal
+   * - residue_gain
+     - 3.933
+     - 3.858
+     - 3.781
+     - 4.00
+   * - dac_tau_ns
+     - 0.410
+     - 0.504
+     - 0.271
+     - 
+   * - dac_settle_ns
+     - 9.375
+     - 9.313
+     - 9.343
+     - 
+   * - noise_mv
+     - 0.227
+     - 0.195
+     - 0.271
+     - 
+   * - coarse_threshold_lsb_1
+     - -23.799
+     - -23.814
+     - -23.771
+     - -24
+   * - coarse_threshold_lsb_4
+     - -0.010
+     - -0.002
+     - -0.006
+     - 0
+   * - coarse_threshold_lsb_7
+     - 23.783
+     - 23.814
+     - 23.760
+     - 24
+   * - fine_threshold_mv_0
+     - -433.334
+     - -434.067
+     - -435.501
+     - -437.5
+   * - fine_threshold_mv_7
+     - 0.381
+     - 0.015
+     - -2.274
+     - 0
+   * - fine_threshold_mv_14
+     - 434.067
+     - 434.097
+     - 431.015
+     - 437.5
+   * - dac_level_lsb_0
+     - -27.757
+     - -27.782
+     - -27.729
+     - -28
+   * - dac_level_lsb_7
+     - 27.757
+     - 27.782
+     - 27.729
+     - 28
+
+The plots show the model at tt (``make plots``, from the tt runs of the CI run):
+``doc/model_spectrum.png``, ``doc/model_dnl_inl.png`` and ``doc/ramp_model.png`` (each
+step's code error against the ideal code, transistors and model).
+
+Power by block
+--------------
+
+The figures at tt are estimates from block benches, except the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - power at tt
+     - source
+   * - residue amplifier
+     - 0.97 mW
+     - ``make amp-settle``, supply current of the amplifier
+   * - 22 comparator preamplifiers and the bias generator
+     - 1.06 mW
+     - bias bench at tt by ``scripts/run_char.tcl`` (1196 uA with every tail and the
+       amplifier as load), less the amplifier and the bench's 67 uA divider
+   * - ladder, from the references
+     - 0.06 mW
+     - (0.5 V) squared over R_T = 4.5 kOhm
+   * - clocks, latches, switches and output stage
+     - 0.46 mW
+     - the rest of the total
+   * - total, supply and references
+     - 2.55 mW
+     - sine bench at tt
+
+Output stage
+------------
+
+The output stage goes through the stock OpenROAD flow on sky130hd (flow bench, ``make
+flow``), timed at the ss 100 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst setup slack
+     - 3.062 ns
+   * - worst hold slack
+     - 0.288 ns
+   * - routing violations
+     - 0
+   * - die, cell area
+     - 90 um by 90 um, 2,796 um2 of cells at 38 % utilisation
 
 Area
 ----
 
-ladder_dac is drawn: 417.9 um by 62.75 um, 26,239 um2, from its layout. The other blocks are
-not drawn. Their device area read from the schematic netlists, as an estimate, is 3,920 um2
-of gate, 10,410 um2 of MIM capacitor and 1,010 um2 of poly resistor body. Of the MIM,
-8,800 um2 is the comparators' cascode-gate capacitors, which can sit over the comparator
-devices, and 900 um2 the vcma decoupling capacitor.
+ladder_dac is drawn: 833.7 um by 62.75 um, 52,330 um2, measured from its layout
+(``signoff/ladder_dac.toml``). The output stage's die from the flow is 8,100 um2. The other
+blocks are not drawn. Their device area read from the schematic netlists is 3,920 um2 of gate,
+10,410 um2 of MIM capacitor and 1,010 um2 of poly resistor body. Of the MIM, 8,800 um2 is the
+comparators' cascode-gate capacitors, which can sit over the comparator devices. Taking four
+times the gate and resistor area for diffusion, wells and wiring, and the 1,610 um2 of MIM
+that cannot sit over devices, those blocks need about 21,000 um2. The macro is therefore
+estimated at about 82,000 um2 (0.08 mm2), of which only ladder_dac is measured.
 
 Timing
 ------
 
-All times are from the falling clk edge at tt, from ``make clock-timing``
-(``doc/results/clock_gen_timing.txt``), which was run at tt only on the present cells.
+All times are from the falling clk edge, from ``make clock-timing``
+(``doc/results/clock_gen_timing.txt``).
 
 .. list-table::
    :header-rows: 1
 
    * - event
-     - time
-   * - top-plate reset opens (sampling instant, rst_b)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - sampling instant, reset opens (rst_b)
      - 0.31 ns
-   * - coarse comparators fire
-     - 0.40 ns after the sampling instant
-   * - precharge gates open
-     - 0.65 ns after the sampling instant
-   * - fine comparators fire
-     - 0.94 ns after clk rises
-   * - end of conversion
-     - fine completion, or 1.48 ns after fclk as a fallback
+     - 0.39 ns
+     - not run
+   * - coarse comparators fire, after the sampling instant
+     - 0.40 ns
+     - 0.56 ns
+     - not run
+   * - precharge gates open, after the sampling instant
+     - 0.83 ns
+     - 1.03 ns
+     - not run
+   * - fine comparators fire, after clk rises
+     - 0.94 ns
+     - 1.47 ns
+     - not run
+   * - end of conversion after fclk, on completion
+     - 1.18 ns
+     - 1.72 ns
+     - not run
+   * - end of conversion after fclk, fallback
+     - 1.48 ns
+     - 2.03 ns
+     - not run
    * - tracking
-     - 7.11 ns
+     - 7.14 ns
+     - 5.73 ns
+     - not run
    * - code registered
+     - clk rising, 30 ns
+     - clk rising, 30 ns
      - clk rising, 30 ns

@@ -65,7 +65,8 @@ Findings
      - Ramp at x = -32 + (n + 0.5)/2 LSB. The decoder reads the latched outputs and is enabled
        on completion or a fallback (2.90 ns at slow_cold).
      - ladder bench, both inputs exactly on c4's threshold: code 32 at tt, one select asserted
-       (the bench fails the run on any other count). Kept as a case. Met.
+       (the bench fails the run on any other count). Kept as a case. Met. The ramp bench runs
+       the model on the same 128 steps (agreement): see `Corner status`_.
    * - R7
      - Constant-gm bias and a pinned output common mode fight.
      - costs margin
@@ -73,8 +74,9 @@ Findings
        the loads run to a floating midpoint, so the PMOS devices carry all the common-mode
        current.
      - ``make amp-settle`` prints the gain at the fine decision instant at each corner
-       (``doc/results/amp_settle.txt``), and the noise bench the hold gain. The model's block
-       runs are not built; open.
+       (``doc/results/amp_settle.txt``), and the noise bench the hold gain. The model bench's
+       residue run takes the overall gain at the fine decision from the whole core at each
+       corner (residue_gain): see `Corner status`_.
    * - R8
      - The CPU budget per conversion was assumed.
      - can kill runs
@@ -85,14 +87,18 @@ Findings
      - The 3 % residue-gain budget did not close.
      - costs margin
      - R_S, R_L and R_B are all res_high_po_1p41 units of L = 5.3 um. C_S is 15.8 um square.
-       R_L is 2.5 units a side and the degeneration two units in parallel with three in
-       series, for a hold gain alpha x A of 4.00 at tt.
-     - noise bench (alpha and hold gain) and ``make amp-settle``: see `Corner status`_.
+       R_L is 2.5 units a side and the degeneration two units in parallel with a series pair
+       of two, for a hold gain alpha x A of 4.00 at tt.
+     - noise bench (alpha and hold gain), ``make amp-settle`` and the model bench's
+       residue_gain: see `Corner status`_.
        C_P/C_S stays above the 0.08 target: open.
    * - R10
      - The ladder's R_T range failed at both ends.
      - costs margin
-     - 64 units of one 5.73 um strip, L = 1.24 um, 140 Ohm each, R_T = 9.0 kOhm.
+     - 64 units of two 5.73 um strips in parallel, L = 1.24 um, 70 Ohm each, R_T = 4.5 kOhm.
+       The first drawn ladder had one strip a unit (R_T = 9.0 kOhm), and its taps recovered
+       from the DAC select too slowly for dac_settling at slow_cold
+       (``doc/failures/precharge_injection.rst``).
      - ladder bench with ladder_dac extracted, and ``signoff run signoff/ladder_dac.toml``
        (dac_step, extracted, every corner): see `Corner status`_.
    * - R11
@@ -101,8 +107,10 @@ Findings
      - The bias fault removes the start-up device; the bias bench also starts from the
        zero-current state held by .ic and from a 100 us ramp.
      - ``tests/faults/bias_no_startup.patch`` and ``tests/faults/ladder_contact.patch`` are
-       [[fault]] entries, judged by the faults check of each configuration. The degeneration
-       fault needs the model and is not built; open.
+       [[fault]] entries, judged by the faults check of each configuration.
+       ``tests/faults/degeneration_long.patch`` draws RS1 40 % long and names spec:sndr. The
+       gain falls by about 4 %, and the model's sndr stays above 35 dB under it, so the fault
+       is not caught and stands in ``signoff/pending``; open.
    * - C1
      - Residue amplifier loses its output common mode when cold at high supply: at ss, -40 C
        and 1.98 V, loads to vdd must drop 0.88 V at the lowest bias current, and PMOS devices
@@ -199,9 +207,10 @@ Findings
 Corner status
 -------------
 
-The whole sign-off configuration was run once on a clean clone through ``.ci/run``
+The whole sign-off configuration was run on a clean clone through ``.ci/run``
 (``doc/results/ci.txt``), schematic throughout except ladder_dac, which is extracted from its
-layout with C only.
+layout with C only. Model rows come from the real-number model with block parameters from the
+same corner.
 
 .. list-table::
    :header-rows: 1
@@ -212,69 +221,74 @@ layout with C only.
      - fast_hot
      - limit
    * - convert (sine), dB
-     - 37.11
-     - 37.36
+     - 37.29
+     - 36.98
      - 40.29
      - at least 35
    * - convert_cold_high_supply (sine at ss, -40 C, 1.98 V), dB
      -
-     - 36.72
+     - 36.81
      -
      - at least 35
    * - power (sine), mW
-     - 2.52
-     - 1.54
-     - 4.58
+     - 2.55
+     - 1.57
+     - 4.62
      - at most 3 (tt)
    * - missing_codes (ramp)
      - 0
      - 0
      - 0
      - 0
+   * - agreement (ramp, model against transistors), LSB
+     - 1
+     - 1
+     - 1
+     - at most 1
+   * - sndr (model), dB
+     - 37.58
+     - 37.35
+     - 37.10
+     - at least 35 (36.5 stretch)
+   * - dnl_stretch (model), LSB
+     - 0.073
+     - 0.140
+     - 0.235
+     - at most 0.5 (stretch)
+   * - residue_gain at the fine decision (model bench, whole core)
+     - 3.933
+     - 3.858
+     - 3.781
+     - 4.00 within 3 %
    * - dac_settling (ladder, extracted), LSB
-     - 0.083
-     - 0.362
-     - 0.042
+     - 0.034
+     - 0.063
+     - 0.012
      - at most 0.25
    * - ladder_midpoint (ladder, extracted), LSB
-     - 0.053
-     - 0.046
-     - 0.039
+     - 0.013
+     - 0.015
+     - 0.011
      - at most 0.25
-   * - code at x = 7.8 LSB (ladder, R3)
-     - 39
-     - 39
-     - 40
-     - 39
-   * - code with both inputs on c4's threshold (ladder, R6)
-     - 32
-     - 31
-     - 32
-     - 31 or 32
    * - kick (kick), mV
-     - 0.55
-     - 0.26
-     - 1.35
+     - 0.53
+     - 0.25
+     - 1.39
      - at most 1
    * - noise (noise, estimate), mV rms
      - 0.227
      - 0.195
      - 0.271
      - at most 2
-   * - alpha and hold gain (noise)
-     - 0.814, 3.98
-     - 0.834, 3.94
-     - 0.794, 3.92
-     - C_P/C_S below 0.08
    * - cmfb_stability (cmfb), deg
      - 86.4
      - 84.4
      - 83.6
      - at least 60
    * - output common mode minus tap32 (cmfb), mV
-     - 1.74
+     -
      - 1.23 at 1.98 V
-     - 0.83
+     -
      - at most 5 at ss, -40 C, 1.98 V
    * - bias_startup (bias), us
      - 0.33
@@ -282,15 +296,26 @@ layout with C only.
      - 0.32 (0.39 at 1.62 V)
      - at most 2
    * - fine_offset (offset, 30 seeds, mean plus or minus three sigma), LSB
-     - -0.237 to +0.220
+     - -0.219 to +0.257
      -
      -
      - at most 0.25
+   * - flow_setup, flow_hold (flow, ss and ff libraries, 5 % derate), ns
+     - 3.062, 0.288
+     -
+     -
+     - at least 0
+   * - flow_routing (flow), violations
+     - 0
+     -
+     -
+     - 0
 
 The fine offset is f12's own threshold spread between its input and reference pins, divided
-by the nominal gain of 4. The whole front end, amplifier offset included, fell between
--0.375 and +0.525 LSB over the same seeds (``front_end_offset_lsb``), inside the bench's
-ramp of -3.25 to -4.75 LSB.
+by the nominal gain of 4. Its upper edge missed by 0.007 LSB once the ladder resistance was
+halved (``doc/failures/fine_offset.rst``). The whole front end, amplifier offset included,
+fell between -0.575 and +0.475 LSB over the same seeds (``front_end_offset_lsb``), inside the
+bench's ramp of -3.25 to -4.75 LSB.
 
 The block runs outside CI are recorded in ``doc/results/``: ``skew.txt`` (R4),
 ``crossings.txt`` (the crossings and the input common mode), ``amp_settle.txt`` (K2),
@@ -299,9 +324,9 @@ The block runs outside CI are recorded in ``doc/results/``: ``skew.txt`` (R4),
 What was not run
 ----------------
 
-The real-number model, the ORFS flow of the output stage and the degeneration fault are not
-built, and their rows stand in ``signoff/pending`` with the kick and dac_settling rows. The
-measurements written inside the decks' ``.control`` blocks (the worst DAC error and midpoint
-of the ladder bench, the trip point of the offset bench, the kick bench's departures) have no
-tests of their own. The Tcl code reader, spectrum script, skew script and logic bench have
-tcltest cases in ``tests/``.
+The measurements written inside the decks' ``.control`` blocks (the worst DAC error and midpoint
+of the ladder bench, the trip point of the offset bench, the kick bench's departures, the
+bisection of the threshold deck and the gain, time constant and settling of the residue deck)
+have no tests of their own. The Tcl code reader, spectrum script, skew script, logic bench,
+block-parameter reader, model runner and flow report reader have tcltest cases in ``tests/``.
+The degeneration fault is built but not caught by its row, as R11 says.

@@ -91,12 +91,16 @@ def ramp(run, target):
     if not np.array_equal(transistors[:, 0], model[:, 0]):
         sys.exit("plots: the transistor and model logs cover different steps")
 
+    # Show each code's error against the ideal floor(x) + 32
+    inputs = transistors[:, 1]
+    ideal = np.clip(np.floor(inputs) + 32, 0, 63)
     fig, axes = figure(6, 3)
-    axes.step(transistors[:, 1], transistors[:, 2], where="mid", linewidth=0.8, label="transistors")
-    axes.step(model[:, 1], model[:, 2], where="mid", linewidth=0.8, linestyle="--", label="model")
+    axes.plot(inputs, transistors[:, 2] - ideal, "o", markersize=3, label="transistors")
+    axes.plot(inputs, model[:, 2] - ideal, "x", markersize=3, label="model")
     difference = np.abs(transistors[:, 2] - model[:, 2]).max()
     axes.set_xlabel("input (LSB)")
-    axes.set_ylabel("code")
+    axes.set_ylabel("code error (LSB)")
+    axes.set_ylim(-2, 2)
     axes.legend(fontsize=8)
     axes.set_title(f"128-step ramp at tt, largest difference {difference:.0f} LSB", fontsize=9)
     fig.tight_layout()

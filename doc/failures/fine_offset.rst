@@ -17,3 +17,12 @@ can mismatch. The same bench over the same 30 seeds then gave 0.195 LSB at three
 (0.065 LSB sigma, about 4.1 mV at the comparator pins), inside the 0.25 LSB limit.
 That figure was for StrongArm inputs of W = 1 um. Cutting them for kick later broke the row
 again, see ``latch_offset.rst``.
+
+After the ladder units became two strips in parallel (``precharge_injection.rst``), the
+clean-clone run of ``.ci/run`` gave -0.219 to +0.257 LSB over the same 30 seeds (mean +0.019,
+three sigma 0.238), against -0.237 to +0.220 before. ladder_dac is the only cell of the
+offset bench that changed, so the halved tap resistance behind f12's reference pins moved its
+systematic offset by about +0.028 LSB and its spread by 4 %. The cause inside the comparator
+was not isolated, and no fix was tried. The bench reads the trip on a ramp of 0.05 LSB a
+cycle, so each sample also carries up to 0.025 LSB of quantisation. The row stands in
+``signoff/pending``.
