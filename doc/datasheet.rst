@@ -315,7 +315,9 @@ Timing
 ------
 
 All times are from the falling clk edge, from ``make clock-timing``
-(``doc/results/clock_gen_timing.txt``).
+(``doc/results/clock_gen_timing.txt``). Its fast_hot run was stopped twice by the machine's
+out-of-memory killer (2.8 GB) while sign-off runs shared the machine, so fast_hot has no
+figures here.
 
 .. list-table::
    :header-rows: 1
