@@ -195,17 +195,17 @@ figures). The thresholds are found by bisection with each comparator on the real
      - 0.410
      - 0.504
      - 0.271
-     - 
+     -
    * - dac_settle_ns
      - 9.375
      - 9.313
      - 9.343
-     - 
+     -
    * - noise_mv
      - 0.227
      - 0.195
      - 0.271
-     - 
+     -
    * - coarse_threshold_lsb_1
      - -23.799
      - -23.814
