@@ -25,8 +25,8 @@ output stage corrects bubbles and registers the 6-bit code.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` recorded in
-`doc/results/ci.txt`, which runs `signoff run` on both configurations. The bench behind each
+The figures below come from the clean-clone runs of `.ci/run` recorded in
+`doc/results/ci.txt` (runs 4 and 5), which run `signoff run` on both configurations. The bench behind each
 figure is named in the second column. Transistor figures come from the xschem schematics
 with junction areas and estimated wire loads, and from ladder_dac's layout, extracted with C
 only (marked extracted). Model figures come from the real-number model in `model/`, with its
