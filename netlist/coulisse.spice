@@ -2,7 +2,7 @@
 
 .subckt coulisse vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd vss
 
-Xcore vinp vinn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
+Xcore vinp vinn vinp vinn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 lclk vdd vss coulisse_core
 
 * comparator outputs into the logic, most significant node first

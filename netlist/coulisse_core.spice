@@ -1,6 +1,6 @@
 * Coulisse core: analog blocks, comparator banks and estimated wire loads
 
-.subckt coulisse_core vinp vinn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 lclk vdd vss
+.subckt coulisse_core vinp vinn coarse_inp coarse_inn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 lclk vdd vss
 
 * bias and clocks
 Xbias nbias vcma vdd vss bias
@@ -13,13 +13,15 @@ Xamp resp resn outp outn tap32 nbias vdd vss residue_amp
 Xdecoder cnv coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdd vss dac_decoder
 
 * coarse flash c1..c7, threshold 8k - 32 LSB on taps 8k and 64 - 8k
-Xc1 cclk vinp vinn tap8 tap56 coarse0 coarse_b0 up1 down1 nbias vdd vss comparator
-Xc2 cclk vinp vinn tap16 tap48 coarse1 coarse_b1 up2 down2 nbias vdd vss comparator
-Xc3 cclk vinp vinn tap24 tap40 coarse2 coarse_b2 up3 down3 nbias vdd vss comparator
-Xc4 cclk vinp vinn tap32 tap32 coarse3 coarse_b3 up4 down4 nbias vdd vss comparator
-Xc5 cclk vinp vinn tap40 tap24 coarse4 coarse_b4 up5 down5 nbias vdd vss comparator
-Xc6 cclk vinp vinn tap48 tap16 coarse5 coarse_b5 up6 down6 nbias vdd vss comparator
-Xc7 cclk vinp vinn tap56 tap8 coarse6 coarse_b6 up7 down7 nbias vdd vss comparator
+* Its inputs are a port of their own, joined to vinp and vinn in the top level, so a
+* testbench can hold the coarse code while it sets the residue.
+Xc1 cclk coarse_inp coarse_inn tap8 tap56 coarse0 coarse_b0 up1 down1 nbias vdd vss comparator
+Xc2 cclk coarse_inp coarse_inn tap16 tap48 coarse1 coarse_b1 up2 down2 nbias vdd vss comparator
+Xc3 cclk coarse_inp coarse_inn tap24 tap40 coarse2 coarse_b2 up3 down3 nbias vdd vss comparator
+Xc4 cclk coarse_inp coarse_inn tap32 tap32 coarse3 coarse_b3 up4 down4 nbias vdd vss comparator
+Xc5 cclk coarse_inp coarse_inn tap40 tap24 coarse4 coarse_b4 up5 down5 nbias vdd vss comparator
+Xc6 cclk coarse_inp coarse_inn tap48 tap16 coarse5 coarse_b5 up6 down6 nbias vdd vss comparator
+Xc7 cclk coarse_inp coarse_inn tap56 tap8 coarse6 coarse_b6 up7 down7 nbias vdd vss comparator
 
 * fine flash f-7..f7, threshold k x 62.5 mV at the amplifier output on taps 32 + 4k and 32 - 4k
 Xfm7 fclk outp outn tap4 tap60 fine0 fine_b0 fup0 fdown0 nbias vdd vss comparator

@@ -61,7 +61,7 @@ Vinn vinn_src 0 pwl(0 {vcm}
 Rinp vinp_src vinp 200
 Rinn vinn_src vinn 200
 
-Xcore vinp vinn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
+Xcore vinp vinn vinp vinn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 lclk vdd 0 coulisse_core
 Clclk lclk 0 10f
 
