@@ -31,8 +31,9 @@ Xcomparator20 0 cmref cmref cmref cmref q20 qb20 up20 down20 nbias vdd 0 compara
 Xcomparator21 0 cmref cmref cmref cmref q21 qb21 up21 down21 nbias vdd 0 comparator
 * residue amplifier with its inputs held at vcma by the reset switches
 Xsampler vcma vcma resp resn vcma vdd 0 vdd 0 sampler
-Xamp resp resn outp outn cmref nbias vdd 0 residue_amp
-Rladp vdd cmref 12k
+Xamp resp resn outp outn cmref casref nbias vdd 0 residue_amp
+Rladq vdd casref 9.4k
+Rladp casref cmref 2.6k
 Rladn cmref 0 15k
 .ends
 

@@ -17,11 +17,13 @@ Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
 Rrefp1 refp lp1 20
 Rrefn1 refn ln1 20
-Rladp1 lp1 cmref1 4.5k
+Rladq1 lp1 casref1 1.125k
+Rladp1 casref1 cmref1 3.375k
 Rladn1 cmref1 ln1 4.5k
 Rrefp2 refp lp2 20
 Rrefn2 refn ln2 20
-Rladp2 lp2 cmref2 4.5k
+Rladq2 lp2 casref2 1.125k
+Rladp2 casref2 cmref2 3.375k
 Rladn2 cmref2 ln2 4.5k
 
 * sampler in hold, DAC nodes at a tap pair through the DAC path estimate
@@ -37,7 +39,7 @@ Rholdp resp vcma 1g
 Rholdn resn vcma 1g
 
 * amplifier under test, loaded by the fifteen fine comparators and wire
-Xamp resp resn outp outn cmref1 nbias vdd 0 residue_amp
+Xamp resp resn outp outn cmref1 casref1 nbias vdd 0 residue_amp
 Cwp outp 0 30f
 Cwn outn 0 30f
 Xfa1 outp outn cmref1 cmref1 nbias vdd 0 fine_input
@@ -64,7 +66,7 @@ Iprobe 0 xamp.loadgate dc 0 ac 0
 Vid vid 0 0
 Einp inp vcma vid 0 0.5
 Einn inn vcma vid 0 -0.5
-Xstatic inp inn soutp soutn cmref2 nbias vdd 0 residue_amp
+Xstatic inp inn soutp soutn cmref2 casref2 nbias vdd 0 residue_amp
 Cwsp soutp 0 30f
 Cwsn soutn 0 30f
 Xfb1 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
@@ -86,7 +88,7 @@ Xfb15 soutp soutn cmref2 cmref2 nbias vdd 0 fine_input
 * Start the solver near the held state, so the operating point converges by itself
 .nodeset v(resp)=1.0 v(resn)=1.0 v(outp)=1.1 v(outn)=1.1 v(soutp)=1.1 v(soutn)=1.1
 + v(xamp.cmfb)=1.0 v(xamp.loadgate)=1.0 v(xstatic.cmfb)=1.0 v(xstatic.loadgate)=1.0
-+ v(xamp.mid)=1.1 v(xstatic.mid)=1.1 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
++ v(xamp.xp)=0.65 v(xamp.xn)=0.65 v(xstatic.xp)=0.65 v(xstatic.xn)=0.65 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
 + v(xstatic.sourcep)=0.3 v(xstatic.sourcen)=0.3 v(nbias)=0.67 v(vcma)=1.0
 
 .control

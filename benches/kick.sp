@@ -45,7 +45,7 @@ XF2p fclk fclk_m vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd
 Xbias nbias vcma vdd 0 bias
 Xladder vrefp vrefn vinp vinn trk trk_b sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 vdd 0 ladder_dac
 Xsampler dacp dacn resp resn vcma rst rst_b vdd 0 sampler
-Xamp resp resn outp outn tap32 nbias vdd 0 residue_amp
+Xamp resp resn outp outn tap32 tap56 nbias vdd 0 residue_amp
 
 * coarse flash
 Xc1 cclk vinp vinn tap8 tap56 coarse0 coarse_b0 up1 down1 nbias vdd 0 comparator

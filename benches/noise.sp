@@ -17,7 +17,8 @@ Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
 Rrefp refp lp 20
 Rrefn refn ln 20
-Rladp lp cmref 4.5k
+Rladq lp casref 1.125k
+Rladp casref cmref 3.375k
 Rladn cmref ln 4.5k
 
 * DAC taps through the tap and DAC gate resistance (estimate, noisy)
@@ -33,7 +34,7 @@ Xsampler dacp dacn resp resn vcma 0 vdd vdd 0 sampler
 * plates drift to about 0.5 V. Their noise lies below 1 kHz.
 Rholdp resp vcma 1g
 Rholdn resn vcma 1g
-Xamp resp resn outp outn cmref nbias vdd 0 residue_amp
+Xamp resp resn outp outn cmref casref nbias vdd 0 residue_amp
 Cwp outp 0 30f
 Cwn outn 0 30f
 Xf1 outp outn cmref cmref nbias vdd 0 fine_input
@@ -54,7 +55,7 @@ Xf15 outp outn cmref cmref nbias vdd 0 fine_input
 
 * Start the solver near the held state, so the operating point converges by itself
 .nodeset v(resp)=1.0 v(resn)=1.0 v(outp)=1.1 v(outn)=1.1 v(xamp.cmfb)=1.0
-+ v(xamp.loadgate)=1.0 v(xamp.mid)=1.1 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
++ v(xamp.loadgate)=1.0 v(xamp.xp)=0.65 v(xamp.xn)=0.65 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
 + v(nbias)=0.67 v(vcma)=1.0
 
 * temperature for kT/C
@@ -86,7 +87,7 @@ noise v(outp, outn) vtapp dec 20 10k 10g 1
 setplot noise2
 let amplifier_in = onoise_total/ac1.gain_m
 * poly resistors must show thermal noise
-let poly_unit = 1e6*onoise_total_r.xamp.xrlp1.x0.rbody_thermal
+let poly_unit = 1e6*onoise_total_r.xamp.xrpp1.x0.rbody_thermal
 echo "load_unit_noise_uv = $&poly_unit"
 
 * sampled kT/C of both C_S, charge held on C_S + C_P

@@ -39,7 +39,7 @@ XD1p fclk clk_src vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 p
 Xbias nbias vcma vdd 0 bias
 Xladder vrefp vrefn vinp vinn trk trk_b sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off sel_b_off dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 vdd 0 ladder_dac
 Xsampler dacp dacn resp resn vcma rst rst_b vdd 0 sampler
-Xamp resp resn outp outn tap32 nbias vdd 0 residue_amp
+Xamp resp resn outp outn tap32 tap56 nbias vdd 0 residue_amp
 
 * f12 and the rest of the fine bank as its load
 Xf1 0 outp outn tap4 tap60 q1 qb1 up1 dn1 nbias vdd 0 comparator

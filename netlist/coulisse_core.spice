@@ -9,7 +9,7 @@ Xclock clk rst rst_b trk trk_b cnv cclk fclk lclk fup0 fup1 fup2 fup3 fup4 fup5 
 * ladder, interstage DAC and sampling capacitors
 Xladder vrefp vrefn vinp vinn trk trk_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 dacp dacn tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 tap36 tap40 tap44 tap48 tap52 tap56 tap60 vdd vss ladder_dac
 Xsampler dacp dacn resp resn vcma rst rst_b vdd vss sampler
-Xamp resp resn outp outn tap32 nbias vdd vss residue_amp
+Xamp resp resn outp outn tap32 tap56 nbias vdd vss residue_amp
 Xdecoder cnv coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 vdd vss dac_decoder
 
 * coarse flash c1..c7, threshold 8k - 32 LSB on taps 8k and 64 - 8k

@@ -4,169 +4,255 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=inn}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=outp}
-C {iopin.sym} -400 60 0 0 {name=p4 lab=outn}
-C {iopin.sym} -400 80 0 0 {name=p5 lab=cmref}
-C {iopin.sym} -400 100 0 0 {name=p6 lab=nbias}
-C {iopin.sym} -400 120 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=vss}
-T {Inverting pair on two tails from nbias, degenerated so R_S carries no bias current} -20 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sourcep}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {pair, W/L 91, short L keeps C_P and the Miller Cgd small} 40 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 L=0.35 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=outn}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=sourcen}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {matched to M1} 300 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=M3 L=1 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=sourcep}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {tail, 12.5 x the bias diode, 245 uA at tt} 560 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M4 L=1 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=sourcen}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {matched to M3} 820 40 0 0 0.15 0.15 {}
-T {Degeneration 2 R_S between the sources carries no bias current} -20 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=RS1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sourcep}
-C {lab_pin.sym} 0 190 0 0 {name=l18 lab=sourcen}
-C {lab_pin.sym} -20 160 0 0 {name=l19 lab=vss}
-T {two units in parallel with two in series, same strip as R_L and R_B} 40 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 160 0 0 {name=RS2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 130 0 0 {name=l20 lab=sourcep}
-C {lab_pin.sym} 260 190 0 0 {name=l21 lab=sourcen}
-C {lab_pin.sym} 240 160 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 160 0 0 {name=RS3 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 130 0 0 {name=l23 lab=sourcep}
-C {lab_pin.sym} 520 190 0 0 {name=l24 lab=rs1}
-C {lab_pin.sym} 500 160 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 780 160 0 0 {name=RS4 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 780 130 0 0 {name=l26 lab=rs1}
-C {lab_pin.sym} 780 190 0 0 {name=l27 lab=sourcen}
-C {lab_pin.sym} 760 160 0 0 {name=l28 lab=vss}
-T {Loads R_L to a floating midpoint, gain R_L/(R_S + 1/gm)} -20 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 320 0 0 {name=RLp1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 290 0 0 {name=l29 lab=outp}
-C {lab_pin.sym} 0 350 0 0 {name=l30 lab=loadp1}
-C {lab_pin.sym} -20 320 0 0 {name=l31 lab=vss}
-T {R_L, 2.5 units a side} 40 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 320 0 0 {name=RLp2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 290 0 0 {name=l32 lab=loadp1}
-C {lab_pin.sym} 260 350 0 0 {name=l33 lab=loadp2}
-C {lab_pin.sym} 240 320 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 320 0 0 {name=RLn1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 290 0 0 {name=l44 lab=outn}
-C {lab_pin.sym} 1300 350 0 0 {name=l45 lab=loadn1}
-C {lab_pin.sym} 1280 320 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 480 0 0 {name=RLn2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 450 0 0 {name=l47 lab=loadn1}
-C {lab_pin.sym} 0 510 0 0 {name=l48 lab=loadn2}
-C {lab_pin.sym} -20 480 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 320 0 0 {name=RLph1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 290 0 0 {name=l210 lab=loadp2}
-C {lab_pin.sym} 520 350 0 0 {name=l211 lab=mid}
-C {lab_pin.sym} 500 320 0 0 {name=l212 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 780 320 0 0 {name=RLph2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 780 290 0 0 {name=l213 lab=loadp2}
-C {lab_pin.sym} 780 350 0 0 {name=l214 lab=mid}
-C {lab_pin.sym} 760 320 0 0 {name=l215 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 480 0 0 {name=RLnh1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 450 0 0 {name=l216 lab=loadn2}
-C {lab_pin.sym} 260 510 0 0 {name=l217 lab=mid}
-C {lab_pin.sym} 240 480 0 0 {name=l218 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 480 0 0 {name=RLnh2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 450 0 0 {name=l219 lab=loadn2}
-C {lab_pin.sym} 520 510 0 0 {name=l220 lab=mid}
-C {lab_pin.sym} 500 480 0 0 {name=l221 lab=vss}
-T {half unit, two in parallel; the sense gates sit here, half a unit from mid} 560 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=M5 L=1.5 W=192 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 610 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} -20 640 0 0 {name=l60 lab=loadgate}
-C {lab_pin.sym} 20 670 0 0 {name=l61 lab=outp}
-C {lab_pin.sym} 20 640 0 0 {name=l62 lab=vdd}
-T {W/L 128: Vdsat under the 0.27 V headroom at slow_cold, ro 15 x R_L at fast_hot} 40 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 640 0 0 {name=M6 L=1.5 W=192 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 610 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 240 640 0 0 {name=l64 lab=loadgate}
-C {lab_pin.sym} 280 670 0 0 {name=l65 lab=outn}
-C {lab_pin.sym} 280 640 0 0 {name=l66 lab=vdd}
-T {matched to M5} 300 680 0 0 0.15 0.15 {}
-T {Triode common-mode sense on the load taps against cmref, tail from nbias} -20 720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M7 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 770 0 0 {name=l67 lab=sense}
-C {lab_pin.sym} -20 800 0 0 {name=l68 lab=loadp2}
-C {lab_pin.sym} 20 830 0 0 {name=l69 lab=cmtail}
-C {lab_pin.sym} 20 800 0 0 {name=l70 lab=vss}
-T {triode; the tap swings a fifth of the output, so the sum stays linear} 40 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 800 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 770 0 0 {name=l71 lab=sense}
-C {lab_pin.sym} 240 800 0 0 {name=l72 lab=loadn2}
-C {lab_pin.sym} 280 830 0 0 {name=l73 lab=cmtail}
-C {lab_pin.sym} 280 800 0 0 {name=l74 lab=vss}
-T {matched to M7} 300 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=M9 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 770 0 0 {name=l75 lab=reference}
-C {lab_pin.sym} 500 800 0 0 {name=l76 lab=cmref}
-C {lab_pin.sym} 540 830 0 0 {name=l77 lab=cmtail}
-C {lab_pin.sym} 540 800 0 0 {name=l78 lab=vss}
-T {triode reference} 560 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 800 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 770 0 0 {name=l79 lab=reference}
-C {lab_pin.sym} 760 800 0 0 {name=l80 lab=cmref}
-C {lab_pin.sym} 800 830 0 0 {name=l81 lab=cmtail}
-C {lab_pin.sym} 800 800 0 0 {name=l82 lab=vss}
-T {triode reference} 820 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M11 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 770 0 0 {name=l83 lab=sensetop}
-C {lab_pin.sym} 1020 800 0 0 {name=l84 lab=cmref}
-C {lab_pin.sym} 1060 830 0 0 {name=l85 lab=sense}
-C {lab_pin.sym} 1060 800 0 0 {name=l86 lab=vss}
-T {standard Vt, W/L 6: sense node tracks Vt so r = 8 stays in triode} 1080 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M12 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 770 0 0 {name=l87 lab=cmfb}
-C {lab_pin.sym} 1280 800 0 0 {name=l88 lab=cmref}
-C {lab_pin.sym} 1320 830 0 0 {name=l89 lab=reference}
-C {lab_pin.sym} 1320 800 0 0 {name=l90 lab=vss}
-T {matched to M11} 1340 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=M13 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 930 0 0 {name=l91 lab=cmtail}
-C {lab_pin.sym} -20 960 0 0 {name=l92 lab=nbias}
-C {lab_pin.sym} 20 990 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=l94 lab=vss}
-T {sense tail, 2 x the bias diode} 40 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 960 0 0 {name=M14 L=4 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 930 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 240 960 0 0 {name=l96 lab=sensetop}
-C {lab_pin.sym} 280 990 0 0 {name=l97 lab=sensetop}
-C {lab_pin.sym} 280 960 0 0 {name=l98 lab=vdd}
-T {L 4, its output resistance keeps the mirror error small at every corner} 300 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 960 0 0 {name=M15 L=4 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 930 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 500 960 0 0 {name=l100 lab=sensetop}
-C {lab_pin.sym} 540 990 0 0 {name=l101 lab=cmfb}
-C {lab_pin.sym} 540 960 0 0 {name=l102 lab=vdd}
-T {matched to M14} 560 1000 0 0 0.15 0.15 {}
-T {Common-mode Miller capacitors from the load midpoint, which carries no differential signal} -20 1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 0 {name=l103 lab=mid}
-C {lab_pin.sym} 0 1150 0 0 {name=l104 lab=cmfb}
-T {C_C 9 x 9 through R_L/2, off the differential output so it costs no settling} 40 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1120 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 1090 0 0 {name=l105 lab=mid}
-C {lab_pin.sym} 260 1150 0 0 {name=l106 lab=cmfb}
-T {matched to C1} 300 1160 0 0 0.15 0.15 {}
-T {Metal net separator, opened by the cmfb testbench for its loop probe} -20 1200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_m1.sym} 0 1280 0 0 {name=R1 W=0.5 L=0.5 model=res_generic_m1 mult=1}
-C {lab_pin.sym} 0 1250 0 0 {name=l107 lab=cmfb}
-C {lab_pin.sym} 0 1310 0 0 {name=l108 lab=loadgate}
+T {Residue amplifier: cascoded degenerated pair, strip pull-ups, CMFB through the cascode sources} -680 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -680 0 0 0 {name=p1 lab=inp}
+C {iopin.sym} 680 0 0 1 {name=p2 lab=inn}
+C {iopin.sym} -800 -180 0 0 {name=p3 lab=outp}
+C {iopin.sym} 800 -180 0 1 {name=p4 lab=outn}
+C {iopin.sym} 1150 -180 0 0 {name=p5 lab=cmref}
+C {iopin.sym} 0 -300 0 0 {name=p6 lab=casref}
+C {iopin.sym} 0 160 0 0 {name=p7 lab=nbias}
+C {iopin.sym} -680 -420 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -680 200 0 0 {name=p9 lab=vss}
+N -680 -420 0 -420 {lab=vdd}
+C {lab_pin.sym} 0 -420 0 0 {name=l1 lab=vdd}
+T {Pull-ups: the differential gain is R_P over R_S + 1/gm, all cut from one strip} -680 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -390 0 0 {name=Rtop L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -390 0 0 {name=l2 lab=vss}
+T {common drop, one unit: takes the supply range, carries no differential current} 20 -410 0 0 0.15 0.15 {}
+N -300 -360 0 -360 {lab=top}
+N 0 -360 150 -360 {lab=top}
+N 150 -360 300 -360 {lab=top}
+C {lab_pin.sym} 150 -360 0 0 {name=l60 lab=top}
+C {sky130_fd_pr/res_high_po_1p41.sym} -300 -330 0 0 {name=RPp1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -320 -330 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -300 -270 0 0 {name=RPp2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -320 -270 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -300 -210 0 0 {name=RPp3 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -320 -210 0 0 {name=l5 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -360 -210 0 0 {name=RPp4 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -380 -210 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -420 -210 0 0 {name=RPp5 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -440 -210 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -480 -210 0 0 {name=RPp6 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -500 -210 0 0 {name=l8 lab=vss}
+T {R_P 2.125 units: two in series, eight in parallel; 1.3 ns on the fine flash's 0.45 pF needs less} -680 -480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -540 -210 0 0 {name=RPp7 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 -210 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -600 -210 0 0 {name=RPp8 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -620 -210 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -660 -210 0 0 {name=RPp9 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -680 -210 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -720 -210 0 0 {name=RPp10 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -740 -210 0 0 {name=l83 lab=vss}
+N -300 -240 -360 -240 {}
+N -360 -240 -420 -240 {}
+N -420 -240 -480 -240 {}
+N -480 -240 -540 -240 {}
+N -540 -240 -600 -240 {}
+N -600 -240 -660 -240 {}
+N -660 -240 -720 -240 {}
+N -300 -180 -360 -180 {lab=outp}
+N -360 -180 -420 -180 {lab=outp}
+N -420 -180 -480 -180 {lab=outp}
+N -480 -180 -540 -180 {lab=outp}
+N -540 -180 -600 -180 {lab=outp}
+N -600 -180 -660 -180 {lab=outp}
+N -660 -180 -720 -180 {lab=outp}
+N -720 -180 -800 -180 {lab=outp}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -330 0 1 {name=RPn1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 -330 0 1 {name=l9 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -270 0 1 {name=RPn2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 -270 0 1 {name=l10 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -210 0 1 {name=RPn3 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 -210 0 1 {name=l11 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 360 -210 0 1 {name=RPn4 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 380 -210 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 -210 0 1 {name=RPn5 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 440 -210 0 1 {name=l13 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 480 -210 0 1 {name=RPn6 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -210 0 1 {name=l14 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 540 -210 0 1 {name=RPn7 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 -210 0 1 {name=l90 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 -210 0 1 {name=RPn8 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 -210 0 1 {name=l91 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 660 -210 0 1 {name=RPn9 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 680 -210 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 720 -210 0 1 {name=RPn10 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 740 -210 0 1 {name=l93 lab=vss}
+N 300 -240 360 -240 {}
+N 360 -240 420 -240 {}
+N 420 -240 480 -240 {}
+N 480 -240 540 -240 {}
+N 540 -240 600 -240 {}
+N 600 -240 660 -240 {}
+N 660 -240 720 -240 {}
+N 300 -180 360 -180 {lab=outn}
+N 360 -180 420 -180 {lab=outn}
+N 420 -180 480 -180 {lab=outn}
+N 480 -180 540 -180 {lab=outn}
+N 540 -180 600 -180 {lab=outn}
+N 600 -180 660 -180 {lab=outn}
+N 660 -180 720 -180 {lab=outn}
+N 720 -180 800 -180 {lab=outn}
+T {Cascode gate from tap56 through an RC, so the bleed sits below the output swing} 40 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -270 0 0 {name=Rf1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -270 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -210 0 0 {name=Rf2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -210 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -150 0 0 {name=Rf3 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -150 0 0 {name=l17 lab=vss}
+T {three units and Cf: about 4 ns, the tap sees no kick from the cascode sources} 40 -300 0 0 0.15 0.15 {}
+N -260 -120 -130 -120 {lab=vcas}
+N -130 -120 0 -120 {lab=vcas}
+C {lab_pin.sym} -130 -120 0 0 {name=l65 lab=vcas}
+N 0 -120 260 -120 {lab=vcas}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -90 0 0 {name=Cf model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -60 0 0 {name=l18 lab=vss}
+T {200 fF on top of the cascode gates} 40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -280 -120 0 1 {name=Mc1 L=0.15 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -300 -120 0 1 {name=l19 lab=vss}
+T {cascode, W/L 850: Vdsat 0.1 V leaves room for the pair at ff, 125 C} -560 -140 0 0 0.15 0.15 {}
+N -300 -180 -300 -150 {lab=outp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -120 0 0 {name=Mc2 L=0.15 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 -120 0 0 {name=l20 lab=vss}
+T {matched to Mc1} 320 -140 0 0 0.15 0.15 {}
+N 300 -180 300 -150 {lab=outn}
+N -300 -90 -300 -60 {lab=xp}
+N -300 -60 -300 -30 {lab=xp}
+N -600 -60 -450 -60 {lab=xp}
+N -450 -60 -300 -60 {lab=xp}
+C {lab_pin.sym} -450 -60 0 0 {name=l61 lab=xp}
+N 300 -90 300 -60 {lab=xn}
+N 300 -60 300 -30 {lab=xn}
+N 600 -60 450 -60 {lab=xn}
+N 450 -60 300 -60 {lab=xn}
+C {lab_pin.sym} 450 -60 0 1 {name=l62 lab=xn}
+T {Bleed: carries the pair current the pull-ups do not, from the CMFB} -680 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -90 0 0 {name=Mb1 L=2 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -600 -120 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} -600 -90 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -640 -90 0 0 {name=l23 lab=loadgate}
+T {L 2: about 1 V across it, its r_o sits on a node held by the cascode} -680 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -90 0 1 {name=Mb2 L=2 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 600 -120 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 600 -90 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 640 -90 0 1 {name=l26 lab=loadgate}
+T {matched to Mb1} 520 -40 0 0 0.15 0.15 {}
+T {Pair on split tails from nbias, mirrored about the centre} -680 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 0 0 0 {name=M1 L=0.25 W=64 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -300 0 0 0 {name=l27 lab=vss}
+T {pair, W/L 256: gm R_u near 6, Vdsat 0.15 V at ff, 125 C} -560 20 0 0 0.15 0.15 {}
+N -340 0 -440 0 {lab=inp}
+N -440 0 -680 0 {lab=inp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 1 {name=M2 L=0.25 W=64 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 0 0 1 {name=l28 lab=vss}
+T {matched to M1} 320 20 0 0 0.15 0.15 {}
+N 340 0 440 0 {lab=inn}
+N 440 0 680 0 {lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 30 0 0 {name=Cn1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} -440 60 0 0 {name=l29 lab=outn}
+T {neutralises the pair's Cgd, inp to outn} -560 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 30 0 0 {name=Cn2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 440 60 0 1 {name=l30 lab=outp}
+T {matched to Cn1} 460 80 0 0 0.15 0.15 {}
+N -300 30 -210 30 {lab=sourcep}
+N -210 30 -120 30 {lab=sourcep}
+C {lab_pin.sym} -210 30 0 0 {name=l63 lab=sourcep}
+N -120 30 -30 30 {lab=sourcep}
+N 30 30 120 30 {lab=sourcen}
+N 120 30 210 30 {lab=sourcen}
+N 210 30 300 30 {lab=sourcen}
+C {lab_pin.sym} 210 30 0 1 {name=l64 lab=sourcen}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 30 1 0 {name=RS1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 10 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 90 1 0 {name=RS2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 70 0 0 {name=l32 lab=vss}
+T {2 R_S half a unit: two units in parallel, no bias current} -110 -20 0 0 0.15 0.15 {}
+N -120 30 -120 90 {lab=sourcep}
+N -120 90 -30 90 {lab=sourcep}
+N 120 30 120 90 {lab=sourcen}
+N 120 90 30 90 {lab=sourcen}
+N -300 30 -300 90 {lab=sourcep}
+N 300 30 300 90 {lab=sourcen}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -280 120 0 1 {name=M3 L=1 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -300 120 0 1 {name=l33 lab=vss}
+T {tail, 12.5 x the bias diode, 250 uA at tt} -560 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 120 0 0 {name=M4 L=1 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 120 0 0 {name=l34 lab=vss}
+T {matched to M3} 320 130 0 0 0.15 0.15 {}
+N -260 120 0 120 {lab=nbias}
+N 0 120 260 120 {lab=nbias}
+N 0 120 0 160 {lab=nbias}
+N -300 150 -300 200 {lab=vss}
+N 300 150 300 200 {lab=vss}
+N -680 200 -300 200 {lab=vss}
+N -300 200 300 200 {lab=vss}
+T {Common-mode feedback: triode sense on outp and outn against cmref} 880 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -330 0 1 {name=M14 L=4 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1000 -360 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1000 -330 0 1 {name=l36 lab=vdd}
+T {L 4, mirror error small at every corner} 880 -400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -330 0 0 {name=M15 L=4 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 -360 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1300 -330 0 0 {name=l38 lab=vdd}
+T {matched to M14} 1320 -400 0 0 0.15 0.15 {}
+N 1040 -330 1060 -330 {lab=sensetop}
+N 1060 -330 1160 -330 {lab=sensetop}
+N 1160 -330 1260 -330 {lab=sensetop}
+C {lab_pin.sym} 1160 -330 0 0 {name=l69 lab=sensetop}
+N 1000 -300 1060 -300 {lab=sensetop}
+N 1060 -300 1060 -330 {lab=sensetop}
+N 1000 -300 1000 -240 {lab=sensetop}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -210 0 1 {name=M11 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1000 -210 0 1 {name=l39 lab=vss}
+T {standard Vt: holds the sense drains low, so the sense stays in triode} 880 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -210 0 0 {name=M12 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 -210 0 0 {name=l40 lab=vss}
+T {matched to M11} 1320 -250 0 0 0.15 0.15 {}
+N 1040 -210 1150 -210 {lab=cmref}
+N 1150 -210 1260 -210 {lab=cmref}
+N 1150 -210 1150 -180 {lab=cmref}
+N 1300 -300 1300 -240 {lab=cmfb}
+N 1000 -180 1000 -150 {lab=sense}
+N 1000 -150 1100 -150 {lab=sense}
+C {lab_pin.sym} 1100 -150 0 1 {name=l67 lab=sense}
+N 1300 -180 1300 -150 {lab=reference}
+N 1300 -150 1400 -150 {lab=reference}
+C {lab_pin.sym} 1400 -150 0 1 {name=l68 lab=reference}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -120 0 0 {name=M7 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 960 -120 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 1000 -120 0 0 {name=l42 lab=vss}
+T {triode sense, gate on outp} 880 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -120 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 -120 0 0 {name=l43 lab=outn}
+C {lab_pin.sym} 1100 -120 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -120 0 0 {name=M9 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1260 -120 0 0 {name=l45 lab=cmref}
+C {lab_pin.sym} 1300 -120 0 0 {name=l46 lab=vss}
+T {triode reference, gates on cmref} 1260 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -120 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1360 -120 0 0 {name=l47 lab=cmref}
+C {lab_pin.sym} 1400 -120 0 0 {name=l48 lab=vss}
+N 1000 -90 1100 -90 {lab=cmtail}
+N 1100 -90 1200 -90 {lab=cmtail}
+N 1200 -90 1300 -90 {lab=cmtail}
+N 1300 -90 1400 -90 {lab=cmtail}
+N 1200 -90 1200 -75 {lab=cmtail}
+N 1200 -75 1200 -60 {lab=cmtail}
+C {lab_pin.sym} 1200 -75 0 1 {name=l70 lab=cmtail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -30 0 0 {name=M13 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1160 -30 0 0 {name=l49 lab=nbias}
+C {lab_pin.sym} 1200 -30 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1200 0 0 0 {name=l51 lab=vss}
+T {sense tail, 2 x the bias diode} 1220 10 0 0 0.15 0.15 {}
+N 1300 -300 1400 -300 {lab=cmfb}
+N 1400 -300 1440 -300 {lab=cmfb}
+N 1440 -300 1480 -300 {lab=cmfb}
+C {lab_pin.sym} 1440 -300 0 0 {name=l66 lab=cmfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -330 0 0 {name=Ccm model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1480 -360 0 0 {name=l52 lab=vdd}
+T {dominant pole of the CM loop; the pull-ups restore CM on their own} 1500 -350 0 0 0.15 0.15 {}
+T {Metal net separator, opened by the cmfb testbench for its loop probe} 1340 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_m1.sym} 1400 -270 0 0 {name=R1 W=0.5 L=0.5 model=res_generic_m1 mult=1}
+C {lab_pin.sym} 1400 -240 0 0 {name=l53 lab=loadgate}

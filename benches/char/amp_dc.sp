@@ -9,14 +9,15 @@ Residue amplifier static transfer
 Vdd vdd 0 {vdd}
 Vamp vdd vdd_amp 0
 Xbias nbias vcma vdd 0 bias
-Xamp inp inn outp outn cmref nbias vdd_amp 0 residue_amp
+Xamp inp inn outp outn cmref casref nbias vdd_amp 0 residue_amp
 
 * cmref from the ladder midpoint, references through 20 Ohm
 Vrefp refp 0 1.35
 Vrefn refn 0 0.85
 Rrefp refp lp 20
 Rrefn refn ln 20
-Rladp lp cmref 4.5k
+Rladq lp casref 1.125k
+Rladp casref cmref 3.375k
 Rladn cmref ln 4.5k
 
 * differential input about vcma, inverting amplifier

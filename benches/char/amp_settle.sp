@@ -49,7 +49,7 @@ xd4 rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 * sampler, amplifier, fifteen fine comparators and wire
 Xsampler dacp dacn resp resn vcma rst rst_b vdd 0 sampler
 Vamp vdd vdd_amp 0
-Xamp resp resn outp outn cmref nbias vdd_amp 0 residue_amp
+Xamp resp resn outp outn cmref tap56 nbias vdd_amp 0 residue_amp
 Cwp outp 0 30f
 Cwn outn 0 30f
 
