@@ -131,6 +131,7 @@ CROSSING_CORNERS := slow_cold_high_supply fast_hot_low_supply fast_passives_high
 CROSSING_RUNS := \
 	"benches/bias.sp $(CROSSING_CORNERS)" \
 	"benches/cmfb.sp $(CROSSING_CORNERS)" \
+	"benches/gain.sp $(CROSSING_CORNERS)" \
 	"benches/char/amp_settle.sp $(CROSSING_CORNERS)" \
 	"benches/char/clock_gen_timing.sp $(CROSSING_CORNERS)" \
 	"benches/kick.sp $(CROSSING_CORNERS) common_mode_low common_mode_high" \
@@ -166,3 +167,12 @@ plots:
 	   echo "(block parameters from the schematics with ladder_dac extracted)"; \
 	   grep -E '^(sndr|dnl_stretch|agreement|missing_codes),tt,' $(PLOT_RUNS)/values.csv; } > doc/results/plots.txt
 	@cat doc/results/plots.txt
+
+# Overall residue gain against r at the three corners and both crossings, from the gain
+# bench runs of the last make test (GAIN_RUNS names another sign-off run's folder)
+.PHONY: gain-plot
+GAIN_RUNS ?= $(PLOT_RUNS)/gain
+gain-plot:
+	@test -d $(GAIN_RUNS)/tt || { echo "gain-plot: no gain runs under $(GAIN_RUNS); run make test first"; exit 1; }
+	@test -x $(PLOT_VENV)/bin/python || { python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q matplotlib numpy; }
+	$(PLOT_VENV)/bin/python scripts/gain_plot.py $(GAIN_RUNS) doc/residue_gain.png

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The findings below come from two reviews of the plan against the specification, one before
-design and one after the first whole-converter run. The table keeps each finding with its
+The findings below come from three reviews: two of the plan against the specification, one
+before design and one after the first whole-converter run, and one of the design once its
+corners were closed. The table keeps each finding with its
 failing case, its severity, the fix taken, and the test or run that covers it. Figures come
 from the schematic unless a row says otherwise, and each names its run. dac_settling and
 ladder_midpoint are judged with ladder_dac extracted from its layout (C only).
@@ -203,6 +204,132 @@ Findings
        recorded in ``doc/results/skew.txt``): 0.29 ns at slow_cold and 0.13 ns at fast_hot, met.
        Scratch runs of the same bench gave
        0.07 ns at tt.
+
+Findings after the corners were closed
+--------------------------------------
+
+A third review read the netlists, benches, model and CI once the three corners were met, and
+worked the residue amplifier at its operating point. R17 to R34 are its findings. The gain
+figures below come from ``signoff sim signoff/coulisse.toml gain`` at each corner (schematic,
+ladder_dac extracted), which also runs the crossings of each row. The findings that belong to
+the benches, the model and the CPU budget are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - test or run, and status
+   * - R17
+     - The PMOS loads' r_o set the residue gain. At ff, 125 C, 1.62 V they had 0.29 V across
+       them at the range end and the gain fell to 3.13 to 3.27.
+     - blocks convert over the supply range
+     - Cascoded pair with strip pull-ups to a regulated top node and a CMFB bleed at the
+       cascode sources (``doc/failures/residue_amp_load.rst``). No current source sits on an
+       output. R_X of the bias cell cut from ten units to eight.
+     - gain bench, lowest to highest overall gain over r = -7.5..7.5: tt 4.020 to 4.070,
+       slow_cold 3.897 to 3.982, fast_hot 3.947 to 4.001, ss, -40 C, 1.98 V 3.927 to 4.001,
+       ff, 125 C, 1.62 V 3.885 to 3.955. Met, with 0.005 of margin at the last point.
+   * - R18
+     - The CMFB sensed the load taps, and the loop took about 10 ns to restore the output
+       common mode at ff, 125 C, 1.62 V.
+     - costs margin
+     - The triode devices sense outp and outn. The pull-ups now give the common mode a path
+       of their own, so a kick on it decays with the differential time constant. The loop
+       only holds the DC level.
+     - cmfb bench: phase margin 75.3 deg (tt) and 79.6 deg (slow_cold); output common mode
+       within 4.07 mV of tap32 over r = -8..8 at ss, -40 C, 1.98 V. Met. The 2 ns recovery
+       after the fine latches' reset is not measured as a figure; open.
+   * - R19
+     - The fine latches' reset kicks through the preamplifier cascodes.
+     - blocks kick
+     - None yet.
+     - kick bench at fast_hot: 1.19 mV with the new amplifier (1.39 mV before). Open.
+   * - R20
+     - The offset bench holds fourteen fine comparators in reset and drives PWL clocks.
+     - blocks fine_offset
+     - None yet.
+     - offset bench, 30 seeds: see `Corner status`_. Open.
+   * - R21
+     - Benches load the blocks differently from the core.
+     - hides failures
+     - The gain bench instantiates coulisse_core. The core's coarse flash now has input ports
+       of its own, joined to vinp and vinn in the top level, so a bench can hold the coarse
+       code while it sets the residue. The other benches are unchanged.
+     - Open for kick, offset, cmfb and the amplifier characterisation.
+   * - R22
+     - Gain at the outer fine thresholds was not checked.
+     - hides a failure of convert
+     - The gain bench sets r = -7.5, -4, 0, 4 and 7.5 through the DAC.
+     - gain bench, rows residue_gain_low and residue_gain_high and their crossing rows. Met.
+   * - R23
+     - The sign-off runs near the CI limit of a 2-core machine.
+     - can block landing
+     - None yet. The gain bench and the sine at ff, 125 C, 1.62 V add to it.
+     - CPU of the clean-clone run: ``doc/results/ci.txt``. Open.
+   * - R24
+     - The model has no per-segment residue offset.
+     - costs agreement margin
+     - None yet.
+     - Open.
+   * - R25
+     - The model's DAC-settling term cannot act.
+     - misleads
+     - None yet.
+     - Open.
+   * - R26
+     - The agreement row cannot fail an ideal quantiser.
+     - hides a model failure
+     - None yet.
+     - Open.
+   * - R27
+     - The degeneration fault lengthened one of three branches and failed nothing.
+     - faults check fails
+     - Both degeneration units drawn 40 % long, aimed at spec:residue_gain_low.
+     - faults check of the clean-clone run: see `Corner status`_.
+   * - R28
+     - The hot, low-supply crossing was never converted.
+     - hides a failure of convert
+     - Row convert_hot_low_supply, the sine at ff, 125 C, 1.62 V.
+     - sine bench at that point: see `Corner status`_.
+   * - R29
+     - The drawn ladder is one 13:1 row with unequal neighbours on dacp and dacn.
+     - costs margin
+     - None yet.
+     - Open.
+   * - R30
+     - A single PMOS current source cannot hold the gain at 1.62 V.
+     - blocks the gain row at 1.62 V
+     - As R17. A DC sweep of one lvt PMOS at 400 uA, ff, 125 C, gave 1.5 to 5.4 kOhm at 0.29 V
+       across it for W = 100 to 800 um and L = 1 to 4 um.
+     - gain bench at ff, 125 C, 1.62 V, see R17. Met.
+   * - R31
+     - Residue settling misses 1 % with the plan's time constants.
+     - blocks settling at slow_cold
+     - None yet. The fifteen fine comparators carry about 415 of the 465 fF on each output.
+     - Scratch AC run of the drawn amplifier with the bias cell and its comparator load:
+       1.93 ns at slow_cold, 1.74 ns at tt, 1.60 ns at fast_hot, against 1.3 ns. The gain rows,
+       read at the fine decision, are met with it. Open.
+   * - R32
+     - alpha moved with the MIM corner at C_P/C_S = 0.25.
+     - costs gain margin
+     - The cascode removes the pair's Miller multiplication, and 2 x 2 um MIM capacitors from
+       each input to the opposite output cancel the rest of Cgd.
+     - gain bench, capacitive share: 0.867 at tt (C_P/C_S = 0.154), 0.889 at slow_cold and
+       0.834 at fast_hot. Met.
+   * - R33
+     - The CPU budget would not close at 20 s a conversion.
+     - costs margin
+     - None yet.
+     - Open.
+   * - R34
+     - Bisection over too narrow a window gives a false offset.
+     - can void fine_offset
+     - None yet.
+     - Open.
 
 Corner status
 -------------

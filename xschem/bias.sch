@@ -124,7 +124,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 520 640 0 0 {name=RX1 L=5.3 model=res_high
 C {lab_pin.sym} 520 610 0 0 {name=l82 lab=vcma}
 C {lab_pin.sym} 520 670 0 0 {name=l83 lab=rx1}
 C {lab_pin.sym} 500 640 0 0 {name=l84 lab=vss}
-T {R_X, tail headroom} 560 680 0 0 0.15 0.15 {}
+T {R_X, eight units: tail headroom at ss, -40 C, pair headroom below the cascode at ff, 125 C} 560 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 780 640 0 0 {name=RX2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 610 0 0 {name=l85 lab=rx1}
 C {lab_pin.sym} 780 670 0 0 {name=l86 lab=rx2}
@@ -151,16 +151,8 @@ C {lab_pin.sym} 520 830 0 0 {name=l101 lab=rx7}
 C {lab_pin.sym} 500 800 0 0 {name=l102 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 780 800 0 0 {name=RX8 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 770 0 0 {name=l103 lab=rx7}
-C {lab_pin.sym} 780 830 0 0 {name=l104 lab=rx8}
+C {lab_pin.sym} 780 830 0 0 {name=l104 lab=level}
 C {lab_pin.sym} 760 800 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1040 800 0 0 {name=RX9 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l106 lab=rx8}
-C {lab_pin.sym} 1040 830 0 0 {name=l107 lab=rx9}
-C {lab_pin.sym} 1020 800 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 800 0 0 {name=RX10 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 770 0 0 {name=l109 lab=rx9}
-C {lab_pin.sym} 1300 830 0 0 {name=l110 lab=level}
-C {lab_pin.sym} 1280 800 0 0 {name=l111 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=M10 L=0.5 W=2.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 930 0 0 {name=l112 lab=level}
 C {lab_pin.sym} -20 960 0 0 {name=l113 lab=level}

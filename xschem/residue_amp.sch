@@ -16,12 +16,20 @@ C {iopin.sym} -680 -420 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -680 200 0 0 {name=p9 lab=vss}
 N -680 -420 0 -420 {lab=vdd}
 C {lab_pin.sym} 0 -420 0 0 {name=l1 lab=vdd}
-T {Pull-ups: the differential gain is R_P over R_S + 1/gm, all cut from one strip} -680 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -390 0 0 {name=Rtop L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} -20 -390 0 0 {name=l2 lab=vss}
-T {common drop, one unit: takes the supply range, carries no differential current} 20 -410 0 0 0.15 0.15 {}
+T {Pull-ups to a regulated top node: the differential gain is R_P over R_S + 1/gm, all cut from one strip} -680 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -390 0 0 {name=Mt L=0.5 W=50 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -40 -390 0 0 {name=l2 lab=topgate}
+C {lab_pin.sym} 0 -390 0 0 {name=l120 lab=vdd}
+T {top regulator, W/L 100: still carries 2 I_c in triode at 1.62 V} -300 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 -450 0 0 {name=Rt1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 80 -450 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 100 -480 0 0 {name=l148 lab=vdd}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 -390 0 0 {name=Rt2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 80 -390 0 0 {name=l149 lab=vss}
+T {two units beside Mt: a defined impedance on top, Mt only trims} 120 -430 0 0 0.15 0.15 {}
 N -300 -360 0 -360 {lab=top}
-N 0 -360 150 -360 {lab=top}
+N 0 -360 100 -360 {lab=top}
+N 100 -360 150 -360 {lab=top}
 N 150 -360 300 -360 {lab=top}
 C {lab_pin.sym} 150 -360 0 0 {name=l60 lab=top}
 C {sky130_fd_pr/res_high_po_1p41.sym} -300 -330 0 0 {name=RPp1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -36,30 +44,22 @@ C {sky130_fd_pr/res_high_po_1p41.sym} -420 -210 0 0 {name=RPp5 L=5.3 model=res_h
 C {lab_pin.sym} -440 -210 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} -480 -210 0 0 {name=RPp6 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 -210 0 0 {name=l8 lab=vss}
-T {R_P 2.125 units: two in series, eight in parallel; 1.3 ns on the fine flash's 0.45 pF needs less} -680 -480 0 0 0.15 0.15 {}
+T {R_P 2.17 units: two in series, six in parallel; 1.3 ns on the fine flash's 0.45 pF needs less} -680 -480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} -540 -210 0 0 {name=RPp7 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -560 -210 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} -600 -210 0 0 {name=RPp8 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -620 -210 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} -660 -210 0 0 {name=RPp9 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} -680 -210 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} -720 -210 0 0 {name=RPp10 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} -740 -210 0 0 {name=l83 lab=vss}
 N -300 -240 -360 -240 {}
 N -360 -240 -420 -240 {}
 N -420 -240 -480 -240 {}
 N -480 -240 -540 -240 {}
 N -540 -240 -600 -240 {}
-N -600 -240 -660 -240 {}
-N -660 -240 -720 -240 {}
 N -300 -180 -360 -180 {lab=outp}
 N -360 -180 -420 -180 {lab=outp}
 N -420 -180 -480 -180 {lab=outp}
 N -480 -180 -540 -180 {lab=outp}
 N -540 -180 -600 -180 {lab=outp}
-N -600 -180 -660 -180 {lab=outp}
-N -660 -180 -720 -180 {lab=outp}
-N -720 -180 -800 -180 {lab=outp}
+N -600 -180 -800 -180 {lab=outp}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 -330 0 1 {name=RPn1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -330 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 -270 0 1 {name=RPn2 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -76,25 +76,17 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 540 -210 0 1 {name=RPn7 L=5.3 model=res_hi
 C {lab_pin.sym} 560 -210 0 1 {name=l90 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -210 0 1 {name=RPn8 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -210 0 1 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 660 -210 0 1 {name=RPn9 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 680 -210 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 720 -210 0 1 {name=RPn10 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 740 -210 0 1 {name=l93 lab=vss}
 N 300 -240 360 -240 {}
 N 360 -240 420 -240 {}
 N 420 -240 480 -240 {}
 N 480 -240 540 -240 {}
 N 540 -240 600 -240 {}
-N 600 -240 660 -240 {}
-N 660 -240 720 -240 {}
 N 300 -180 360 -180 {lab=outn}
 N 360 -180 420 -180 {lab=outn}
 N 420 -180 480 -180 {lab=outn}
 N 480 -180 540 -180 {lab=outn}
 N 540 -180 600 -180 {lab=outn}
-N 600 -180 660 -180 {lab=outn}
-N 660 -180 720 -180 {lab=outn}
-N 720 -180 800 -180 {lab=outn}
+N 600 -180 800 -180 {lab=outn}
 T {Cascode gate from tap56 through an RC, so the bleed sits below the output swing} 40 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -270 0 0 {name=Rf1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -270 0 0 {name=l15 lab=vss}
@@ -256,3 +248,63 @@ T {dominant pole of the CM loop; the pull-ups restore CM on their own} 1500 -350
 T {Metal net separator, opened by the cmfb testbench for its loop probe} 1340 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1400 -270 0 0 {name=R1 W=0.5 L=0.5 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1400 -240 0 0 {name=l53 lab=loadgate}
+T {Top regulator: top held 0.35 V above tap32 at every supply, so the cascode current is fixed} 880 -870 0 0 0.25 0.25 {}
+C {lab_pin.sym} 860 -790 0 0 {name=l121 lab=top}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -760 0 0 {name=Rda L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -760 0 0 {name=l122 lab=vss}
+T {divider 1 to 8, 0.35 um strips: 4 uA} 640 -800 0 0 0.15 0.15 {}
+N 860 -730 940 -730 {lab=nd}
+N 940 -730 940 -650 {lab=nd}
+N 940 -650 960 -650 {lab=nd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -700 0 0 {name=Rdb1 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -700 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -640 0 0 {name=Rdb2 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -640 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -580 0 0 {name=Rdb3 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -580 0 0 {name=l125 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -520 0 0 {name=Rdb4 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -520 0 0 {name=l126 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -460 0 0 {name=Rdb5 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -460 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -400 0 0 {name=Rdb6 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -400 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -340 0 0 {name=Rdb7 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -340 0 0 {name=l129 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -280 0 0 {name=Rdb8 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -280 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 860 -250 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -740 0 1 {name=Mep1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1000 -770 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 1000 -740 0 1 {name=l133 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -740 0 0 {name=Mep2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1200 -770 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 1200 -740 0 0 {name=l135 lab=vdd}
+T {mirror load} 1220 -790 0 0 0.15 0.15 {}
+N 1040 -740 1100 -740 {lab=ead}
+N 1100 -740 1160 -740 {lab=ead}
+N 1000 -710 1100 -710 {lab=ead}
+N 1100 -710 1100 -740 {lab=ead}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -650 0 0 {name=Me1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1000 -650 0 0 {name=l136 lab=vss}
+N 1000 -710 1000 -680 {lab=ead}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -650 0 1 {name=Me2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1200 -650 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1240 -650 0 1 {name=l138 lab=vcas}
+T {pair against the cascode reference, L 1 for offset} 1260 -660 0 0 0.15 0.15 {}
+N 1200 -710 1200 -695 {lab=topgate}
+N 1200 -695 1200 -680 {lab=topgate}
+C {lab_pin.sym} 1200 -695 0 0 {name=l139 lab=topgate}
+N 1200 -695 1300 -695 {lab=topgate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -725 0 0 {name=Cg model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -755 0 0 {name=l140 lab=vdd}
+T {0.8 pF: the regulator's dominant pole, well below the top node's} 1320 -740 0 0 0.15 0.15 {}
+N 1000 -620 1100 -620 {lab=eas}
+N 1100 -620 1200 -620 {lab=eas}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -590 0 0 {name=Met L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 -590 0 0 {name=l141 lab=nbias}
+C {lab_pin.sym} 1100 -590 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 1100 -560 0 0 {name=l143 lab=vss}
+T {tail, 1 x the bias diode} 1120 -570 0 0 0.15 0.15 {}
+C {lab_pin.sym} 940 -730 0 0 {name=l144 lab=nd}
+C {lab_pin.sym} 1100 -740 0 0 {name=l145 lab=ead}
+C {lab_pin.sym} 1100 -620 0 0 {name=l146 lab=eas}
