@@ -79,6 +79,7 @@ comparator-char: netlists
 	    temp=$$(sed -n 's/^\.temp //p' $$header); \
 	    vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' $$header); \
 	    grep -v '^\.temp\|^\.param vdd' $$header > $$folder/models.spice; \
+	    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
 	    echo "" >> $$results; head -1 $$header | sed 's/^\* //' >> $$results; \
 	    for deck in $(COMPARATOR_DECKS); do \
 	        echo "comparator-char: $$deck at $$corner"; \
@@ -92,6 +93,7 @@ comparator-char: netlists
 	done; \
 	echo "" >> $$results; echo "Offset alone, tt_mm, 2.3 kOhm references" >> $$results; \
 	folder=build/char/comparator/mismatch; mkdir -p $$folder; \
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
 	for seed in 1 2 3 4 5; do \
 	    echo "comparator-char: comparator_offset seed $$seed"; \
 	    sed -e "s/^\.option seed=.*/.option seed=$$seed/" -e "s|build/xschem/|$(CURDIR)/build/xschem/|" \

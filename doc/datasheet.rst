@@ -84,21 +84,21 @@ Performance
      - limit
    * - SNDR, 24.2 MHz, -0.5 dBFS, 64 samples (sine)
      - transistors
-     - 37.29 dB
-     - 36.98 dB
-     - 40.28 dB
+     - 37.13 dB
+     - 36.88 dB
+     - 37.24 dB
      - at least 35 dB
    * - SNDR, 24.9 MHz, -0.5 dBFS, 4096 samples (model)
      - model
-     - 37.58 dB
-     - 37.35 dB
-     - 37.10 dB
+     - 37.54 dB
+     - 37.59 dB
+     - 37.67 dB
      - at least 35 dB (36.5 dB stretch)
    * - largest DNL, 4096-sample ramp histogram (model)
      - model
-     - 0.073 LSB
-     - 0.140 LSB
-     - 0.235 LSB
+     - 0.091 LSB
+     - 0.057 LSB
+     - 0.041 LSB
      - within 0.5 LSB (stretch)
    * - missing codes, 128-step ramp (ramp)
      - transistors
@@ -109,57 +109,63 @@ Performance
    * - largest model and transistor code difference on the same ramp (ramp)
      - both
      - 1 LSB
-     - 1 LSB
+     - 0 LSB
      - 1 LSB
      - at most 1 LSB
    * - power, supply and references (sine)
      - transistors
-     - 2.55 mW
-     - 1.57 mW
-     - 4.62 mW
+     - 2.52 mW
+     -
+     - 4.55 mW
      - at most 3 mW at tt
    * - input-referred noise, estimate from .noise plus kT/C (noise)
      - transistors
-     - 0.227 mV rms
-     - 0.195 mV rms
-     - 0.271 mV rms
+     - 0.219 mV rms
+     - 0.187 mV rms
+     - 0.257 mV rms
      - at most 2 mV rms
    * - DAC error 4 ns after the coarse decision (ladder)
      - extracted ladder
-     - 0.034 LSB
-     - 0.063 LSB
-     - 0.012 LSB
+     - 0.037 LSB
+     - 0.038 LSB
+     - 0.025 LSB
      - at most 0.25 LSB
    * - ladder midpoint at the fine decision (ladder)
      - extracted ladder
-     - 0.013 LSB
-     - 0.015 LSB
-     - 0.011 LSB
+     - 0.025 LSB
+     - 0.023 LSB
+     - 0.006 LSB
      - at most 0.25 LSB
    * - fine comparator offset, mean plus or minus three sigma, 30 seeds (offset)
      - transistors
-     - -0.219 to +0.257 LSB
+     - -0.232 to +0.234 LSB
      -
      -
      - at most 0.25 LSB
    * - comparator kick on the taps and amplifier outputs (kick)
      - transistors
-     - 0.53 mV
-     - 0.25 mV
-     - 1.39 mV
+     - 0.45 mV
+     - 0.31 mV
+     - 0.96 mV
      - at most 1 mV
    * - common-mode loop phase margin (cmfb)
      - transistors
-     - 86.4 deg
-     - 84.4 deg
-     - 83.6 deg
+     - 82.9 deg
+     - 85.1 deg
+     - 74.0 deg
      - at least 60 deg
    * - bias start-up (bias)
      - transistors
-     - 0.33 us
      - 1.00 us
-     - 0.32 us
+     - 0.35 us
+     - 1.00 us
      - at most 2 us
+   * - overall residue gain over r = -7.5..7.5 at the fine decision (gain)
+     - transistors
+     - 4.020 to 4.070
+     - 3.897 to 3.982
+     - 3.947 to 4.001
+     - 3.88 to 4.12
    * - latency
      - design
      - 1.5 cycles
@@ -167,13 +173,67 @@ Performance
      - 1.5 cycles
      -
 
-At ss, -40 C and 1.98 V the sine gives 36.81 dB and the output common mode
-stays within 1.23 mV of tap32. At ff, 125 C and 1.62 V the bias starts in
-0.39 us. At that crossing the residue gain falls to 3.27 and the kick
-reaches 1.12 mV (``make crossings``, ``doc/results/crossings.txt``), so the converter is not
-characterised there. Rows that miss their limit are listed, with their cause, in
-``signoff/pending``. The kick row misses at fast_hot, and the fine offset's upper three-sigma
-edge misses by 0.007 LSB.
+The power at slow_cold is not printed by the sign-off run, which holds the power row at tt.
+
+At ss, -40 C and 1.98 V the sine gives 36.81 dB, the output common mode stays within
+4.12 mV of tap32 over r = -8..8, and the residue gain is 3.927 to 4.001. At ff, 125 C and
+1.62 V the sine gives 37.06 dB, the residue gain is 3.885 to 3.955 and the bias starts in
+0.39 us, and the kick is 0.96 mV in ``make crossings`` (``doc/results/crossings.txt``,
+schematic ladder). At the passive crossings of the same run the residue gain leaves its
+window (4.079 to 4.137 with ff devices and R and C high, 3.837 to 3.890 with ss devices and
+R and C low); this stands in ``signoff/pending`` with the amplifier's settling time constant.
+
+Residue amplifier
+-----------------
+
+The residue amplifier is an inverting, source-degenerated lvt pair on split tails from the
+constant-gm bias (250 uA a side at tt). Each drain feeds its output through an lvt cascode
+whose gate comes from tap56 through an RC. Each output is pulled up by 2.17 units of the
+same res_high_po strip to a common top node, so the differential gain is R_P over R_S + 1/gm,
+a ratio of strip resistors and the constant-gm pair, and no current source sits on an output.
+A small regulator holds the top node 0.35 V above tap32 at every supply, which fixes the
+cascode current at 0.35 V over R_P. A PMOS bleed at each cascode source carries the rest of
+the tail current. The CMFB drives the bleed, sensing outp and outn with triode devices against
+tap32. Capacitors of 2 x 2 um from each input to the opposite output cancel the pair's Cgd.
+
+The gain bench holds the coarse code on segment 4 and sets the residue r through the DAC,
+and reads the amplifier output just before the fine latches fire. ``doc/residue_gain.png``
+(``make gain-plot``) shows the overall gain against r at the three corners and both crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - overall gain, r = -7.5..7.5
+     - capacitive share alpha
+     - amplifier gain A
+   * - tt
+     - 4.020 to 4.070
+     - 0.866
+     - 4.67
+   * - slow_cold
+     - 3.897 to 3.982
+     - 0.889
+     - 4.42
+   * - fast_hot
+     - 3.947 to 4.001
+     - 0.834
+     - 4.77
+   * - ss, -40 C, 1.98 V
+     - 3.927 to 4.001
+     - 0.890
+     - 4.45
+   * - ff, 125 C, 1.62 V
+     - 3.885 to 3.955
+     - 0.831
+     - 4.72
+
+The capacitive share and the amplifier gain are averages over the four residues. The lowest
+point has 0.005 of margin. The amplifier's small-signal time constant is 1.93 ns at slow_cold,
+1.74 ns at tt and 1.60 ns at fast_hot (scratch AC run with the bias cell and the fifteen fine
+comparators, ``doc/failures/residue_amp_load.rst``), above the 1.3 ns of its budget. The gain
+figures above include whatever settling is left at the fine decision. The amplifier draws
+0.95 mW at tt (``make amp-settle``).
 
 The model takes these block parameters at each corner (model bench, printed beside its
 figures). The thresholds are found by bisection with each comparator on the real ladder.
@@ -187,29 +247,29 @@ figures). The thresholds are found by bisection with each comparator on the real
      - fast_hot
      - ideal
    * - residue_gain
-     - 3.933
-     - 3.858
-     - 3.781
+     - 4.073
+     - 3.974
+     - 3.995
      - 4.00
    * - dac_tau_ns
-     - 0.410
-     - 0.504
-     - 0.271
+     - 0.373
+     - 0.450
+     - 0.257
      -
    * - dac_settle_ns
-     - 9.375
-     - 9.313
-     - 9.343
+     - 9.411
+     - 9.344
+     - 9.360
      -
    * - noise_mv
-     - 0.227
-     - 0.195
-     - 0.271
+     - 0.219
+     - 0.187
+     - 0.257
      -
    * - coarse_threshold_lsb_1
      - -23.799
-     - -23.814
-     - -23.771
+     - -23.815
+     - -23.775
      - -24
    * - coarse_threshold_lsb_4
      - -0.010
@@ -218,23 +278,23 @@ figures). The thresholds are found by bisection with each comparator on the real
      - 0
    * - coarse_threshold_lsb_7
      - 23.783
-     - 23.814
+     - 23.815
      - 23.760
      - 24
    * - fine_threshold_mv_0
      - -433.334
      - -434.067
-     - -435.501
+     - -435.410
      - -437.5
    * - fine_threshold_mv_7
      - 0.381
      - 0.015
-     - -2.274
+     - -2.182
      - 0
    * - fine_threshold_mv_14
-     - 434.067
      - 434.097
-     - 431.015
+     - 434.097
+     - 431.168
      - 437.5
    * - dac_level_lsb_0
      - -27.757
@@ -263,20 +323,22 @@ The figures at tt are estimates from block benches, except the total.
      - power at tt
      - source
    * - residue amplifier
-     - 0.97 mW
-     - ``make amp-settle``, supply current of the amplifier
+     - 0.95 mW
+     - ``make amp-settle``, supply current of the amplifier (``doc/results/amp_settle.txt``)
    * - 22 comparator preamplifiers and the bias generator
      - 1.06 mW
      - bias bench at tt by ``scripts/run_char.tcl`` (1196 uA with every tail and the
-       amplifier as load), less the amplifier and the bench's 67 uA divider
+       amplifier as load), less the amplifier and the bench's 67 uA divider, from a run made before
+       ``scripts/run_char.tcl`` had the kit's compatibility mode
+       (``doc/failures/char_compatibility_mode.rst``)
    * - ladder, from the references
      - 0.06 mW
      - (0.5 V) squared over R_T = 4.5 kOhm
    * - clocks, latches, switches and output stage
-     - 0.46 mW
+     - 0.45 mW
      - the rest of the total
    * - total, supply and references
-     - 2.55 mW
+     - 2.52 mW
      - sine bench at tt
 
 Output stage
@@ -309,7 +371,10 @@ blocks are not drawn. Their device area read from the schematic netlists is 3,92
 comparators' cascode-gate capacitors, which can sit over the comparator devices. Taking four
 times the gate and resistor area for diffusion, wells and wiring, and the 1,610 um2 of MIM
 that cannot sit over devices, those blocks need about 21,000 um2. The macro is therefore
-estimated at about 82,000 um2 (0.08 mm2), of which only ladder_dac is measured.
+estimated at about 82,000 um2 (0.08 mm2), of which only ladder_dac is measured. The residue amplifier's
+present form was counted the same way: its gate area is about the same as the first cut's,
+since the bleed devices replace the PMOS loads, and it adds about 450 um2 of MIM and
+180 um2 of resistor strip, which leaves the estimate at about 82,000 um2.
 
 Timing
 ------
@@ -317,7 +382,9 @@ Timing
 All times are from the falling clk edge, from ``make clock-timing``
 (``doc/results/clock_gen_timing.txt``). Its fast_hot run was stopped twice by the machine's
 out-of-memory killer (2.8 GB) while sign-off runs shared the machine, so fast_hot has no
-figures here.
+figures here. These runs were made before ``scripts/run_char.tcl`` gave ngspice the kit's
+compatibility mode, so multi-finger devices had other widths in them
+(``doc/failures/char_compatibility_mode.rst``); they were not run again.
 
 .. list-table::
    :header-rows: 1

@@ -109,19 +109,19 @@ Findings
        zero-current state held by .ic and from a 100 us ramp.
      - ``tests/faults/bias_no_startup.patch`` and ``tests/faults/ladder_contact.patch`` are
        [[fault]] entries, judged by the faults check of each configuration.
-       ``tests/faults/degeneration_long.patch`` draws RS1 40 % long and names spec:sndr. The
-       gain falls by about 4 %, and the model's sndr stays above 35 dB under it, so the fault
-       is not caught and stands in ``signoff/pending``; open.
+       ``tests/faults/degeneration_long.patch`` draws both degeneration units 40 % long and
+       names spec:residue_gain_low (see R27). The faults check of clean-clone run 6 passed 3 of
+       3 items. Met.
    * - C1
      - Residue amplifier loses its output common mode when cold at high supply: at ss, -40 C
        and 1.98 V, loads to vdd must drop 0.88 V at the lowest bias current, and PMOS devices
        that can only add current switch off (about 280 mV of error).
      - blocks conversion at that crossing
-     - Loads to a floating midpoint, PMOS sources carry all the common-mode current.
+     - First loads to a floating midpoint with PMOS sources; now strip pull-ups to a
+       regulated node, with the CMFB acting on a bleed below the cascodes (R17).
      - Rows ``cm_cold_high_supply`` (cmfb at slow_cold with vdd = 1.98 V) and
        ``convert_cold_high_supply`` (sine at the same point) in ``signoff/coulisse.toml``.
-       The sense gates sit on the load taps half a unit from the midpoint, so the sense stays
-       in triode at r = +-8. Figures: see `Corner status`_.
+       The sense gates sit on outp and outn (R18). Figures: see `Corner status`_.
    * - K1
      - Comparator kickback moves the whole ladder and the amplifier outputs: at tt tap32 fell
        113 mV when the coarse latches fired and 200 mV when the fine latches fired, and the
@@ -246,13 +246,17 @@ the benches, the model and the CPU budget are still open.
    * - R19
      - The fine latches' reset kicks through the preamplifier cascodes.
      - blocks kick
-     - None yet.
-     - kick bench at fast_hot: 1.19 mV with the new amplifier (1.39 mV before). Open.
+     - None in the comparator. The new amplifier's pull-ups restore the output common mode
+       on their own, and the regulated top node holds it.
+     - kick bench, clean-clone run 6: 0.45, 0.31 and 0.96 mV at tt, slow_cold and fast_hot,
+       met; 0.96 mV at ff, 125 C, 1.62 V in ``make crossings``. The dummy devices of
+       the plan are not built; open.
    * - R20
      - The offset bench holds fourteen fine comparators in reset and drives PWL clocks.
      - blocks fine_offset
-     - None yet.
-     - offset bench, 30 seeds: see `Corner status`_. Open.
+     - None in the bench yet.
+     - offset bench, 30 seeds, clean-clone run 6: -0.232 to +0.234 LSB with the new
+       amplifier, met. The bench is still not the converter; open.
    * - R21
      - Benches load the blocks differently from the core.
      - hides failures
@@ -289,12 +293,13 @@ the benches, the model and the CPU budget are still open.
      - The degeneration fault lengthened one of three branches and failed nothing.
      - faults check fails
      - Both degeneration units drawn 40 % long, aimed at spec:residue_gain_low.
-     - faults check of the clean-clone run: see `Corner status`_.
+     - faults check of clean-clone run 6: 3 of 3 items passed, the gain row at tt caught it.
+       Met.
    * - R28
      - The hot, low-supply crossing was never converted.
      - hides a failure of convert
      - Row convert_hot_low_supply, the sine at ff, 125 C, 1.62 V.
-     - sine bench at that point: see `Corner status`_.
+     - sine bench, clean-clone run 6: 37.06 dB at ff, 125 C, 1.62 V. Met.
    * - R29
      - The drawn ladder is one 13:1 row with unequal neighbours on dacp and dacn.
      - costs margin
@@ -309,7 +314,7 @@ the benches, the model and the CPU budget are still open.
    * - R31
      - Residue settling misses 1 % with the plan's time constants.
      - blocks settling at slow_cold
-     - None yet. The fifteen fine comparators carry about 415 of the 465 fF on each output.
+     - None yet. The fifteen fine comparators carry about 415 of the 540 fF on each output.
      - Scratch AC run of the drawn amplifier with the bias cell and its comparator load:
        1.93 ns at slow_cold, 1.74 ns at tt, 1.60 ns at fast_hot, against 1.3 ns. The gain rows,
        read at the fine decision, are met with it. Open.
@@ -335,9 +340,9 @@ Corner status
 -------------
 
 The whole sign-off configuration was run on a clean clone through ``.ci/run``
-(``doc/results/ci.txt``), schematic throughout except ladder_dac, which is extracted from its
-layout with C only. Model rows come from the real-number model with block parameters from the
-same corner.
+(``doc/results/ci.txt``, run 6), schematic throughout except ladder_dac, which is extracted
+from its layout with C only. Model rows come from the real-number model with block parameters
+from the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -348,19 +353,24 @@ same corner.
      - fast_hot
      - limit
    * - convert (sine), dB
-     - 37.29
-     - 36.98
-     - 40.29
+     - 37.13
+     - 36.88
+     - 37.24
      - at least 35
    * - convert_cold_high_supply (sine at ss, -40 C, 1.98 V), dB
      -
      - 36.81
      -
      - at least 35
+   * - convert_hot_low_supply (sine at ff, 125 C, 1.62 V), dB
+     -
+     -
+     - 37.06
+     - at least 35
    * - power (sine), mW
-     - 2.55
-     - 1.57
-     - 4.62
+     - 2.52
+     -
+     - 4.55
      - at most 3 (tt)
    * - missing_codes (ramp)
      - 0
@@ -369,61 +379,71 @@ same corner.
      - 0
    * - agreement (ramp, model against transistors), LSB
      - 1
-     - 1
+     - 0
      - 1
      - at most 1
    * - sndr (model), dB
-     - 37.58
-     - 37.35
-     - 37.10
+     - 37.54
+     - 37.59
+     - 37.67
      - at least 35 (36.5 stretch)
    * - dnl_stretch (model), LSB
-     - 0.073
-     - 0.140
-     - 0.235
+     - 0.091
+     - 0.057
+     - 0.041
      - at most 0.5 (stretch)
+   * - residue_gain_low and residue_gain_high (gain), lowest to highest
+     - 4.020 to 4.070
+     - 3.897 to 3.982
+     - 3.947 to 4.001
+     - 3.88 to 4.12
+   * - the same at ss, -40 C, 1.98 V and ff, 125 C, 1.62 V (gain)
+     -
+     - 3.927 to 4.001
+     - 3.885 to 3.955
+     - 3.88 to 4.12
    * - residue_gain at the fine decision (model bench, whole core)
-     - 3.933
-     - 3.858
-     - 3.781
+     - 4.073
+     - 3.974
+     - 3.995
      - 4.00 within 3 %
    * - dac_settling (ladder, extracted), LSB
-     - 0.034
-     - 0.063
-     - 0.012
+     - 0.037
+     - 0.038
+     - 0.025
      - at most 0.25
    * - ladder_midpoint (ladder, extracted), LSB
-     - 0.013
-     - 0.015
-     - 0.011
+     - 0.025
+     - 0.023
+     - 0.006
      - at most 0.25
    * - kick (kick), mV
-     - 0.53
-     - 0.25
-     - 1.39
+     - 0.45
+     - 0.31
+     - 0.96
      - at most 1
    * - noise (noise, estimate), mV rms
-     - 0.227
-     - 0.195
-     - 0.271
+     - 0.219
+     - 0.187
+     - 0.257
      - at most 2
    * - cmfb_stability (cmfb), deg
-     - 86.4
-     - 84.4
-     - 83.6
+     - 82.9
+     - 85.1
+     - 74.0
      - at least 60
    * - output common mode minus tap32 (cmfb), mV
      -
-     - 1.23 at 1.98 V
+     - 4.12 at 1.98 V
      -
      - at most 5 at ss, -40 C, 1.98 V
    * - bias_startup (bias), us
-     - 0.33
      - 1.00
-     - 0.32 (0.39 at 1.62 V)
+     - 0.35
+     - 1.00 (0.39 at 1.62 V)
      - at most 2
    * - fine_offset (offset, 30 seeds, mean plus or minus three sigma), LSB
-     - -0.219 to +0.257
+     - -0.232 to +0.234
      -
      -
      - at most 0.25
@@ -439,13 +459,11 @@ same corner.
      - 0
 
 The fine offset is f12's own threshold spread between its input and reference pins, divided
-by the nominal gain of 4. Its upper edge missed by 0.007 LSB once the ladder resistance was
-halved (``doc/failures/fine_offset.rst``). The whole front end, amplifier offset included,
-fell between -0.575 and +0.475 LSB over the same seeds (``front_end_offset_lsb``), inside the
-bench's ramp of -3.25 to -4.75 LSB.
+by the nominal gain of 4, on the offset bench that R20 still finds unlike the converter.
 
 The block runs outside CI are recorded in ``doc/results/``: ``skew.txt`` (R4),
-``crossings.txt`` (the crossings and the input common mode), ``amp_settle.txt`` (K2),
+``crossings.txt`` (the crossings and the input common mode), ``gain.txt`` (R17, R22, R32),
+``amp_settle.txt`` (K2),
 ``clock_gen_timing.txt`` and ``comparator_char.txt`` (R12, R13).
 
 What was not run
@@ -453,7 +471,9 @@ What was not run
 
 The measurements written inside the decks' ``.control`` blocks (the worst DAC error and midpoint
 of the ladder bench, the trip point of the offset bench, the kick bench's departures, the
-bisection of the threshold deck and the gain, time constant and settling of the residue deck)
-have no tests of their own. The Tcl code reader, spectrum script, skew script, logic bench,
+bisection of the threshold deck, the gain, time constant and settling of the residue deck,
+and the gain bench's gains, capacitive share and settling extrapolation) have no tests of
+their own. The Tcl code reader, spectrum script, skew script, logic bench,
 block-parameter reader, model runner and flow report reader have tcltest cases in ``tests/``.
-The degeneration fault is built but not caught by its row, as R11 says.
+The 2 ns recovery of the output common mode after the fine latches' reset (R18) is not measured
+as a figure.

@@ -43,6 +43,13 @@ foreach corner [lrange $argv 1 end] {
     puts $channel ".end"
     close $channel
 
+    # Give ngspice the kit's compatibility mode, as the sign-off command does
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set num_threads=1"
+    close $channel
+
     # Run ngspice there and keep its log
     puts stderr "run_char: $name at $corner"
     set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]

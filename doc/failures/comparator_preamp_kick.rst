@@ -48,7 +48,13 @@ the input devices' overlap, the cascode gate moves 4 mV, and the pair tails foll
 StrongArm input of the same area (W = 1 um, L = 0.6 um) gave 1.11 mV and a 20 x 20 um cascode
 gate capacitor 1.02 mV in scratch runs, and the cell keeps both. With the wider sampler reset
 gates of ``sampler_reset_lag.rst`` the clean-clone run gave 0.55 mV at tt, 0.26 mV at slow_cold
-and 1.35 mV at fast_hot. The kick row stays open at fast_hot.
+and 1.35 mV at fast_hot. The kick row stayed open at fast_hot.
+
+The residue amplifier was then redrawn with strip pull-ups to a regulated node
+(``residue_amp_load.rst``). Those pull-ups give the output common mode a resistive path of its
+own, so the reset charge no longer waits for the CMFB loop. The kick bench gives 0.45, 0.31
+and 0.96 mV at tt, slow_cold and fast_hot (clean-clone run 6), and 0.96 mV at ff, 125 C,
+1.62 V (``make crossings``). The comparator itself is unchanged.
 
 The first version of the bench stopped with "Timestep too small" at the first clock edge
 after the 200 ns quiet stretch. The transient now has a 0.2 ns maximum step, and the clocks are

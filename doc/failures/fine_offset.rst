@@ -24,5 +24,10 @@ three sigma 0.238), against -0.237 to +0.220 before. ladder_dac is the only cell
 offset bench that changed, so the halved tap resistance behind f12's reference pins moved its
 systematic offset by about +0.028 LSB and its spread by 4 %. The cause inside the comparator
 was not isolated, and no fix was tried. The bench reads the trip on a ramp of 0.05 LSB a
-cycle, so each sample also carries up to 0.025 LSB of quantisation. The row stands in
-``signoff/pending``.
+cycle, so each sample also carries up to 0.025 LSB of quantisation.
+
+With the residue amplifier redrawn (``residue_amp_load.rst``) the same bench gives -0.232 to
++0.234 LSB (clean-clone run 6), inside the limit. The comparator did not change. The
+amplifier's output common mode and source impedance are what changed at f12's inputs; which
+of them moved the offset was not isolated. The
+row is met, and the bench itself is still the one R20 finds unlike the converter.

@@ -36,7 +36,11 @@ Candidates rejected
 -------------------
 
 Each candidate was first run at ff, 125 C, 1.62 V in scratch decks with the bias cell, the
-fifteen fine comparators in reset as load, and ideal sources on the inputs.
+fifteen fine comparators in reset as load, and ideal sources on the inputs. Those scratch
+decks ran through ``scripts/run_char.tcl``, which then started ngspice without the kit's
+compatibility mode (``char_compatibility_mode.rst``), so their devices of more than one
+finger were simulated at other widths. The choices below rest on the in-circuit gain bench
+runs, which had the mode.
 
 - Longer or wider PMOS loads. A DC sweep of one lvt PMOS at 400 uA gave an output resistance
   of only 1.5 to 5.4 kOhm at 0.29 V across it, for W from 100 to 800 um and L from 1 to 4 um.
@@ -73,15 +77,15 @@ differential gain is R_P over R_S + 1/gm, and no current source sits on an outpu
 
 The first in-circuit runs of this structure, with the passive top resistor, gave 3.70 to 3.79
 at fast_hot, with a capacitive share of 0.827 and an amplifier gain of 4.53. The pair's source
-sat at 0.52 V there (scratch operating point), only 0.1 V above the edge of triode below the
-cascode. Cutting the bias cell's R_X from ten units to eight lowers vcma by 0.055 V at
-slow_cold and 0.108 V at fast_hot (operating point of the bias cell alone). The share then
+sat about 0.1 V above the edge of triode below the cascode in the scratch operating point.
+Cutting the bias cell's R_X from ten units to eight lowers vcma by 0.052 V at slow_cold
+and 0.108 V at fast_hot (operating point of the bias cell alone, with the kit's mode). The share then
 rose to 0.837 and the amplifier gain to 4.70 at fast_hot. Seven units lowered slow_cold to
 3.73, because the tails there lost their headroom.
 
 Settling is not closed. The drawn amplifier's time constant is 1.93 ns at slow_cold,
 1.74 ns at tt and 1.60 ns at fast_hot in a scratch AC run with the bias cell and the fifteen
-fine comparators as load (the plan asks for 1.3 ns at slow_cold). An earlier scratch run
-at tt gave 1.74 ns with the comparators and 0.19 ns without them, so about 415 of the
-465 fF on each output are the comparators' inputs, about 28 fF each. The gain rows, which read the output at the
+fine comparators as load (the plan asks for 1.3 ns at slow_cold). Without the comparators
+the same run gives 0.41 ns at tt, so about 415 of the 540 fF on each output are the
+comparators' inputs, about 28 fF each. The gain rows, which read the output at the
 fine decision, are met with it. The residue_settling item stays listed.

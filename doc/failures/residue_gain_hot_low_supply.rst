@@ -10,4 +10,5 @@ outputs, but the static differential gain falls. A scratch run with load devices
 L = 3 um (W scaled to keep their overdrive) gave only 3.48, so their output resistance is not
 the whole cause.
 
-Not fixed. The case is listed in ``signoff/pending`` as crossing_fast_hot_low_supply.
+Fixed by a new amplifier load (``residue_amp_load.rst``). The gain bench now holds this
+crossing as a row, and gives 3.885 to 3.955 there (clean-clone run 6).

@@ -26,43 +26,48 @@ output stage corrects bubbles and registers the 6-bit code.
 ## Results
 
 The figures below come from the clean-clone runs of `.ci/run` recorded in
-`doc/results/ci.txt` (runs 4 and 5), which run `signoff run` on both configurations. The bench behind each
-figure is named in the second column. Transistor figures come from the xschem schematics
-with junction areas and estimated wire loads, and from ladder_dac's layout, extracted with C
-only (marked extracted). Model figures come from the real-number model in `model/`, with its
-parameters taken by block runs at the same corner inside the bench.
+`doc/results/ci.txt` (runs 6 and 7), which run `signoff run` on both configurations. The
+bench behind each figure is named in the second column. Transistor figures come from the
+xschem schematics with junction areas and estimated wire loads, and from ladder_dac's layout,
+extracted with C only (marked extracted). Model figures come from the real-number model in
+`model/`, with its parameters taken by block runs at the same corner inside the bench.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| SNDR, 64 samples at 24.2 MHz, -0.5 dBFS, transistors | sine | 37.29 dB | 36.98 dB | 40.28 dB | at least 35 dB |
-| SNDR at ss, -40 C, 1.98 V, transistors | sine | | 36.81 dB | | at least 35 dB |
-| SNDR, 4096 samples at 24.9 MHz, -0.5 dBFS, model | model | 37.58 dB | 37.35 dB | 37.10 dB | at least 35 dB (36.5 dB stretch) |
-| largest DNL from a 4096-sample ramp, model | model | 0.073 LSB | 0.140 LSB | 0.235 LSB | within 0.5 LSB (stretch) |
+| SNDR, 64 samples at 24.2 MHz, -0.5 dBFS, transistors | sine | 37.13 dB | 36.88 dB | 37.24 dB | at least 35 dB |
+| SNDR at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V, transistors | sine | | 36.81 dB | 37.06 dB | at least 35 dB |
+| SNDR, 4096 samples at 24.9 MHz, -0.5 dBFS, model | model | 37.54 dB | 37.59 dB | 37.67 dB | at least 35 dB (36.5 dB stretch) |
+| largest DNL from a 4096-sample ramp, model | model | 0.091 LSB | 0.057 LSB | 0.041 LSB | within 0.5 LSB (stretch) |
 | missing codes on the 128-step ramp, transistors | ramp | 0 | 0 | 0 | 0 |
-| largest model against transistor code difference, same ramp | ramp | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| power from supply and references | sine | 2.55 mW | 1.57 mW | 4.62 mW | at most 3 mW at tt |
-| DAC error 4 ns after the coarse decision, extracted | ladder | 0.034 LSB | 0.063 LSB | 0.012 LSB | at most 0.25 LSB |
-| ladder midpoint at the fine decision, extracted | ladder | 0.013 LSB | 0.015 LSB | 0.011 LSB | at most 0.25 LSB |
-| fine comparator offset, mean plus or minus three sigma of 30 seeds | offset | -0.219 to +0.257 LSB | | | at most 0.25 LSB |
-| input-referred noise, estimate from .noise plus kT/C | noise | 0.227 mV | 0.195 mV | 0.271 mV | at most 2 mV rms |
-| common-mode loop phase margin | cmfb | 86.4 deg | 84.4 deg | 83.6 deg | at least 60 deg |
-| output common mode at ss, -40 C, 1.98 V | cmfb | | 1.23 mV | | at most 5 mV |
-| bias start-up | bias | 0.33 us | 1.00 us | 0.32 us | at most 2 us |
+| largest model against transistor code difference, same ramp | ramp | 1 LSB | 0 LSB | 1 LSB | at most 1 LSB |
+| power from supply and references | sine | 2.52 mW | | 4.55 mW | at most 3 mW at tt |
+| overall residue gain over r = -7.5..7.5 at the fine decision | gain | 4.020 to 4.070 | 3.897 to 3.982 | 3.947 to 4.001 | 3.88 to 4.12 |
+| the same at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V | gain | | 3.927 to 4.001 | 3.885 to 3.955 | 3.88 to 4.12 |
+| DAC error 4 ns after the coarse decision, extracted | ladder | 0.037 LSB | 0.038 LSB | 0.025 LSB | at most 0.25 LSB |
+| ladder midpoint at the fine decision, extracted | ladder | 0.025 LSB | 0.023 LSB | 0.006 LSB | at most 0.25 LSB |
+| fine comparator offset, mean plus or minus three sigma of 30 seeds | offset | -0.232 to +0.234 LSB | | | at most 0.25 LSB |
+| input-referred noise, estimate from .noise plus kT/C | noise | 0.219 mV | 0.187 mV | 0.257 mV | at most 2 mV rms |
+| common-mode loop phase margin | cmfb | 82.9 deg | 85.1 deg | 74.0 deg | at least 60 deg |
+| output common mode at ss, -40 C, 1.98 V | cmfb | | 4.12 mV | | at most 5 mV |
+| bias start-up | bias | 1.00 us | 0.35 us | 1.00 us | at most 2 us |
 | bias start-up at ff, 125 C, 1.62 V | bias | | | 0.39 us | at most 2 us |
-| largest tap or amplifier-output kick | kick | 0.53 mV | 0.25 mV | 1.39 mV | at most 1 mV |
-| interstage DAC step, ladder_dac alone, extracted (ladder_dac.toml, working tree) | dac_step | 0.004 LSB | 0.026 LSB | 0.006 LSB | at most 0.25 LSB |
+| largest tap or amplifier-output kick | kick | 0.45 mV | 0.31 mV | 0.96 mV | at most 1 mV |
+| interstage DAC step, ladder_dac alone, extracted (ladder_dac.toml) | dac_step | 0.004 LSB | 0.026 LSB | 0.006 LSB | at most 0.25 LSB |
 | output stage bench failures, unknown outputs (Icarus) | logic | 0, 0 | | | 0, 0 |
 | output stage setup and hold slack, slow and fast, 5 % derate | flow | 3.062 ns, 0.288 ns | | | at least 0 |
 | output stage routing violations | flow | 0 | | | 0 |
 
-ladder_dac has zero DRC errors and matches its schematic in LVS (`signoff/ladder_dac.toml`,
-833.7 um by 62.75 um, SIGNOFF PASS). Two rows miss their limit. The kick reaches 1.39 mV at
-fast_hot, and the fine offset's upper three-sigma edge reaches +0.257 LSB since the ladder
-resistance was halved to close the DAC settling. The degeneration fault does not make the
-model's SNDR fail. All three stand in `signoff/pending` with the project's own open items, and
-the verdict of `signoff/coulisse.toml` is SIGNOFF OPEN until they are closed.
-`doc/datasheet.rst` is the datasheet, `doc/design_review.rst` has the review findings and the
-corner table, and `doc/failures/` the design failures met so far.
+Every row of `signoff/coulisse.toml` is met at every corner and crossing it names. The sign-off
+run does not print the power at slow_cold, since the power row holds at tt alone. The residue
+amplifier's gain is a ratio of strip resistors and the constant-gm pair: its outputs are pulled
+up to a regulated node and no current source sits on them (`doc/failures/residue_amp_load.rst`,
+`doc/residue_gain.png`). It draws 0.95 mW at tt (`make amp-settle`). Two of the project's own
+items stay open in `signoff/pending`: the amplifier's time constant is 1.93 ns at slow_cold
+against its 1.3 ns budget, and at the two passive crossings of `make crossings` the residue
+gain leaves its window (4.137 with ff devices and R and C high, 3.837 with ss devices and R
+and C low), where no row holds it. Both configurations give SIGNOFF PASS. `doc/datasheet.rst` is the datasheet,
+`doc/design_review.rst` has the review findings and the corner table, and `doc/failures/` the
+design failures met so far.
 
 ## Using it
 
@@ -88,22 +93,22 @@ make targets whose results are committed under `doc/results/`, failures included
 | target | what it runs |
 |---|---|
 | `make skew-run` | effective coarse-to-main skew on a 4 LSB/ns ramp at slow_cold and fast_hot |
-| `make crossings` | bias, cmfb, amplifier settling, clock timing and kick benches at the supply, temperature and passive crossings, kick and ladder at a 1.09 V and 1.11 V input common mode |
-| `make amp-settle` | residue amplifier gain at the fine decision instant, three corners |
+| `make crossings` | bias, cmfb, gain, amplifier settling, clock timing and kick benches at the supply, temperature and passive crossings, kick and ladder at a 1.09 V and 1.11 V input common mode |
+| `make amp-settle` | residue amplifier gain at the fine decision instant and its supply power, three corners, with a behavioural DAC step |
 | `make clock-timing` | clock_gen phases, three corners |
 | `make comparator-char` | comparator thresholds, preamplifier, current and decision time |
 | `make switch-ron` | DAC and precharge gate on-resistance at slow_cold |
 | `make layout-png` | the picture of ladder_dac in `doc/` |
 | `make flow` | the output stage through the stock OpenROAD flow on sky130hd into `build/flow`, with its worst slacks at the slow and fast corners and its routing violations |
+| `make gain-plot` | the overall residue gain against r at the three corners and both crossings in `doc/residue_gain.png`, from the gain runs of the last `make test` (`GAIN_RUNS` names another run's folder) |
 | `make plots` | the model's spectrum, DNL and INL and the ramp against the model in `doc/`, from the tt runs of the last `make test` (matplotlib from PyPI, in `build/plot-venv`) |
 
-One conversion of the whole converter, with the output stage co-simulated, takes about 23 s
-of wall time on one thread while eight runs share the machine. The sine bench (68
-conversions) is therefore the longest single run of CI. The ramp bench splits its 132
-conversions into four ngspice runs side by side, each converting the four steps before its
-first so that every step has the same history as in one run. A clean-clone run of `.ci/run`
-still takes over an hour (`doc/results/ci.txt`), against the 30 minutes CI aims at, because
-the simulations add up to about eight hours of CPU.
+One conversion of the whole converter, with the output stage co-simulated, takes about 7 s of
+CPU on a quiet machine. The sine bench (68 conversions) is the longest single run of CI. The
+ramp bench splits its 132 conversions into four ngspice runs side by side, each converting the
+four steps before its first so that every step has the same history as in one run. The last
+clean-clone run of `.ci/run` took 45 minutes of wall and 248 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 7), against the
+30 minutes of wall and 180 CPU-minutes the project aims at.
 
 ## Layout of the repository
 
