@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} -420 -210 0 0 {name=RPp5 L=5.3 model=res_h
 C {lab_pin.sym} -440 -210 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} -480 -210 0 0 {name=RPp6 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 -210 0 0 {name=l8 lab=vss}
-T {R_P 2.17 units: two in series, six in parallel; 1.3 ns on the fine flash's 0.45 pF needs less} -680 -480 0 0 0.15 0.15 {}
+T {R_P 2.17 units: two in series, six in parallel: amplifier gain 4.4 to 4.8 over corners} -680 -480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} -540 -210 0 0 {name=RPp7 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -560 -210 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} -600 -210 0 0 {name=RPp8 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -94,7 +94,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 -210 0 0 {name=Rf2 L=5.3 model=res_high_
 C {lab_pin.sym} -20 -210 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -150 0 0 {name=Rf3 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -150 0 0 {name=l17 lab=vss}
-T {three units and Cf: about 4 ns, the tap sees no kick from the cascode sources} 40 -300 0 0 0.15 0.15 {}
+T {three units and Cf, a few ns: the tap sees no kick from the cascode sources} 40 -300 0 0 0.15 0.15 {}
 N -260 -120 -130 -120 {lab=vcas}
 N -130 -120 0 -120 {lab=vcas}
 C {lab_pin.sym} -130 -120 0 0 {name=l65 lab=vcas}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 0 -60 0 0 {name=l18 lab=vss}
 T {200 fF on top of the cascode gates} 40 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -280 -120 0 1 {name=Mc1 L=0.15 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -300 -120 0 1 {name=l19 lab=vss}
-T {cascode, W/L 850: Vdsat 0.1 V leaves room for the pair at ff, 125 C} -560 -140 0 0 0.15 0.15 {}
+T {cascode, W/L 850: low Vdsat leaves room for the pair at ff, 125 C} -560 -140 0 0 0.15 0.15 {}
 N -300 -180 -300 -150 {lab=outp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -120 0 0 {name=Mc2 L=0.15 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 300 -120 0 0 {name=l20 lab=vss}
@@ -134,7 +134,7 @@ T {matched to Mb1} 520 -40 0 0 0.15 0.15 {}
 T {Pair on split tails from nbias, mirrored about the centre} -680 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 0 0 0 {name=M1 L=0.25 W=64 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -300 0 0 0 {name=l27 lab=vss}
-T {pair, W/L 256: gm R_u near 6, Vdsat 0.15 V at ff, 125 C} -560 20 0 0 0.15 0.15 {}
+T {pair, W/L 256: low Vdsat below the cascode at ff, 125 C} -560 20 0 0 0.15 0.15 {}
 N -340 0 -440 0 {lab=inp}
 N -440 0 -680 0 {lab=inp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 1 {name=M2 L=0.25 W=64 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
