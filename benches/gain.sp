@@ -48,7 +48,8 @@ Cl_lclk lclk 0 5f
 .option klu
 .save v(xcore.outp) v(xcore.outn) v(xcore.resp) v(xcore.resn) v(xcore.fclk) v(xcore.tap32)
 + v(xcore.sel0) v(xcore.sel1) v(xcore.sel2) v(xcore.sel3) v(xcore.sel4) v(xcore.sel5) v(xcore.sel6) v(xcore.sel7)
-.tran 0.05n 163n
+* A 0.5 ns maximum step; the comparators' own edges still set the step where they switch.
+.tran 0.05n 163n 0 0.5n
 
 .control
 set num_threads=1

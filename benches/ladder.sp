@@ -51,10 +51,14 @@ Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 c
 + v(xadc.xcore.up7) v(xadc.xcore.down1) v(xadc.xcore.down2) v(xadc.xcore.down3) v(xadc.xcore.down4)
 + v(xadc.xcore.down5) v(xadc.xcore.down6) v(xadc.xcore.down7) v(xadc.xcore.dacp) v(xadc.xcore.dacn)
 + v(xadc.xcore.fclk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 0.05n 270n
+* A 0.5 ns maximum step; the comparators' own edges still set the step where they switch.
+.tran 0.05n 270n 0 0.5n
 
 .control
+* ngspice cuts trtol to 1 once a deck holds XSPICE devices, which triples the time points;
+* xtrtol puts back its usual 7.
 set num_threads=1
+set xtrtol=7
 run
 let lsb = 1/64
 let half = vdd_v/2

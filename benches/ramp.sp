@@ -40,9 +40,12 @@ Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 c
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
+* ngspice cuts trtol to 1 once a deck holds XSPICE devices, which triples the time points;
+* xtrtol puts back its usual 7.
 set num_threads=1
+set xtrtol=7
 let tstop = 10e-9 + (count + 4)*20e-9 + 40e-9
-tran 0.1n $&tstop
+tran 0.1n $&tstop 0 0.5n
 
 * write one code a step
 echo "# coulisse code log" > codes.log

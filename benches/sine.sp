@@ -38,10 +38,14 @@ Xadc vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 vdd 0 c
 
 .option klu
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(Vdd) i(Vrp) i(Vrn)
-.tran 0.1n 1390n
+* A 0.5 ns maximum step; the comparators' own edges still set the step where they switch.
+.tran 0.1n 1390n 0 0.5n
 
 .control
+* ngspice cuts trtol to 1 once a deck holds XSPICE devices, which triples the time points;
+* xtrtol puts back its usual 7.
 set num_threads=1
+set xtrtol=7
 run
 
 * average supply and reference power over the 64 counted conversions

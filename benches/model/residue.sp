@@ -39,7 +39,7 @@ Cl_lclk lclk 0 5f
 .control
 set num_threads=1
 option noinit
-tran 0.05n 63n
+tran 0.05n 63n 0 0.5n
 let half = vdd_v/2
 let lsb = 1/64
 let usable = 1
