@@ -52,17 +52,11 @@ switch-ron:
 	@cat doc/results/switch_ron_slow_cold.txt
 
 # clock_gen phases at three corners, failures included
-.PHONY: clock-timing amp-settle
+.PHONY: clock-timing
 clock-timing: netlists
 	@mkdir -p doc/results
 	-tclsh scripts/run_char.tcl benches/char/clock_gen_timing.sp tt slow_cold fast_hot > doc/results/clock_gen_timing.txt 2>&1
 	@cat doc/results/clock_gen_timing.txt
-
-# Residue amplifier settled gain at the fine decision instant, three corners
-amp-settle: netlists
-	@mkdir -p doc/results
-	-tclsh scripts/run_char.tcl benches/char/amp_settle.sp tt slow_cold fast_hot > doc/results/amp_settle.txt 2>&1
-	@cat doc/results/amp_settle.txt
 
 # Comparator threshold, preamplifier, current and decision time at four corners, then offset at five seeds
 COMPARATOR_DECKS := comparator_threshold comparator_decision comparator_input
@@ -134,7 +128,6 @@ CROSSING_RUNS := \
 	"benches/bias.sp $(CROSSING_CORNERS)" \
 	"benches/cmfb.sp $(CROSSING_CORNERS)" \
 	"benches/gain.sp $(CROSSING_CORNERS)" \
-	"benches/char/amp_settle.sp $(CROSSING_CORNERS)" \
 	"benches/char/clock_gen_timing.sp $(CROSSING_CORNERS)" \
 	"benches/kick.sp $(CROSSING_CORNERS) common_mode_low common_mode_high" \
 	"benches/ladder.sp common_mode_low common_mode_high"

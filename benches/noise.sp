@@ -1,62 +1,38 @@
-Sampler and residue amplifier noise in hold
-* An estimate: ngspice has no periodic noise analysis, so the amplifier
-* noise comes from .noise in hold and the sampled kT/C is added by hand.
-* Both are referred to the converter's differential input.
+Front-end noise in hold
+* An estimate: ngspice has no periodic noise analysis, so the noise of the ladder, the DAC
+* switches and the residue amplifier comes from .noise in hold and the sampled kT/C is added
+* by hand. Both are referred to the converter's differential input through the hold gain
+* from the DAC output to the amplifier output.
 
-* Fine comparator held in reset, its preamplifier pairs load the outputs
-.subckt fine_input inp inn refp refn nbias vdd vss
-Xcomparator vss inp inn refp refn q qb up down nbias vdd vss comparator
-.ends
+.include benches/hold.spice
 
-* supply and bias
+* supplies; the references carry the test signal, equal and opposite, so that the DAC
+* output moves differentially and tap32 stays put
 Vdd vdd 0 {vdd}
+Vrp vrp_src 0 dc {vrefp} ac 0.5
+Vrn vrn_src 0 dc {vrefn} ac 0.5 180
+Rrp vrp_src vrefp 20
+Rrn vrn_src vrefn 20
+
+* input at x = 4 LSB through 200 Ohm
+.param h = '1/128'
+Vinp vinp_src 0 '{vcm}+4*h'
+Vinn vinn_src 0 '{vcm}-4*h'
+Rinp vinp_src vinp 200
+Rinn vinn_src vinn 200
+
+* bias and the front end in hold, top-plate reset open
 Xbias nbias vcma vdd 0 bias
+Xhold vinp vinn vrefp vrefn 0 vdd dacp dacn resp resn outp outn nbias vcma tap32 vdd 0
++ coulisse_hold
 
-* ladder midpoint for cmref, references through 20 Ohm
-Vrefp refp 0 {vrefp}
-Vrefn refn 0 {vrefn}
-Rrefp refp lp 20
-Rrefn refn ln 20
-Rladq lp casref 1.125k
-Rladp casref cmref 3.375k
-Rladn cmref ln 4.5k
-
-* DAC taps through the tap and DAC gate resistance (estimate, noisy)
-Vtapp tapp 0 dc {vcm} ac 1
-Vtapn tapn 0 {vcm}
-Rdacp tapp dacp 3.5k
-Rdacn tapn dacn 3.5k
-
-* sampler in hold, amplifier loaded by the fifteen fine comparators and wire
-Xsampler dacp dacn resp resn vcma 0 vdd vdd 0 sampler
-* The held charge puts the top plates at vcma. These 1 GOhm bench resistors
-* give the operating point that charge, since switch leakage alone lets the
-* plates drift to about 0.5 V. Their noise lies below 1 kHz.
+* The held charge puts the top plates at vcma. These 1 GOhm bench resistors give the
+* operating point that charge, since switch leakage alone lets the plates drift to about
+* 0.5 V. Their noise lies below 1 kHz.
 Rholdp resp vcma 1g
 Rholdn resn vcma 1g
-Xamp resp resn outp outn cmref casref nbias vdd 0 residue_amp
-Cwp outp 0 30f
-Cwn outn 0 30f
-Xf1 outp outn cmref cmref nbias vdd 0 fine_input
-Xf2 outp outn cmref cmref nbias vdd 0 fine_input
-Xf3 outp outn cmref cmref nbias vdd 0 fine_input
-Xf4 outp outn cmref cmref nbias vdd 0 fine_input
-Xf5 outp outn cmref cmref nbias vdd 0 fine_input
-Xf6 outp outn cmref cmref nbias vdd 0 fine_input
-Xf7 outp outn cmref cmref nbias vdd 0 fine_input
-Xf8 outp outn cmref cmref nbias vdd 0 fine_input
-Xf9 outp outn cmref cmref nbias vdd 0 fine_input
-Xf10 outp outn cmref cmref nbias vdd 0 fine_input
-Xf11 outp outn cmref cmref nbias vdd 0 fine_input
-Xf12 outp outn cmref cmref nbias vdd 0 fine_input
-Xf13 outp outn cmref cmref nbias vdd 0 fine_input
-Xf14 outp outn cmref cmref nbias vdd 0 fine_input
-Xf15 outp outn cmref cmref nbias vdd 0 fine_input
 
-* Start the solver near the held state, so the operating point converges by itself
-.nodeset v(resp)=1.0 v(resn)=1.0 v(outp)=1.1 v(outn)=1.1 v(xamp.cmfb)=1.0
-+ v(xamp.loadgate)=1.0 v(xamp.xp)=0.65 v(xamp.xn)=0.65 v(xamp.sourcep)=0.3 v(xamp.sourcen)=0.3
-+ v(nbias)=0.67 v(vcma)=1.0
+.nodeset v(resp)=0.9 v(resn)=0.9 v(nbias)=0.67 v(vcma)=0.9
 
 * temperature for kT/C
 Btemp temp 0 v=temper
@@ -67,27 +43,35 @@ op
 let kelvin = v(temp) + 273.15
 let cm_op = (v(outp) + v(outn))/2
 echo "op_output_cm_v = $&cm_op"
-echo "op_cmfb_v = $&v(xamp.cmfb)"
 echo "op_input_p_v = $&v(resp)"
 echo "op_input_n_v = $&v(resn)"
-echo "op_tail_v = $&v(xamp.sourcep)"
 echo "op_vcma_v = $&v(vcma)"
 
-* gain and top-plate attenuation at 1 MHz
+* hold gain and top-plate attenuation at 1 MHz, from the DAC output
 ac lin 1 1meg 1meg
-let gain = abs(v(outp) - v(outn))
-let alpha = abs(v(resp) - v(resn))
+let dac = abs(v(dacp) - v(dacn))
+let gain = abs(v(outp) - v(outn))/dac
+let alpha = abs(v(resp) - v(resn))/dac
 let gain_m = gain
 let alpha_m = alpha
 echo "hold_gain = $&gain_m"
 echo "alpha = $&alpha_m"
 
-* amplifier and DAC path noise at the output, integrated in V rms
-noise v(outp, outn) vtapp dec 20 10k 10g 1
+* the amplifier's time constant from the hold gain's -3 dB point
+ac dec 40 1meg 10g
+let gain_db = db(abs(v(outp) - v(outn))/abs(v(dacp) - v(dacn)))
+meas ac gain_low_db find gain_db at=1meg
+let corner_db = gain_low_db - 3.0103
+meas ac corner_hz when gain_db=corner_db fall=1
+let amp_tau_ns = 1e9/(2*pi*corner_hz)
+echo "amp_tau_ns = $&amp_tau_ns"
+
+* ladder, DAC and amplifier noise at the output, integrated in V rms
+noise v(outp, outn) vrp dec 20 10k 10g 1
 setplot noise2
 let amplifier_in = onoise_total/ac1.gain_m
 * poly resistors must show thermal noise
-let poly_unit = 1e6*onoise_total_r.xamp.xrpp1.x0.rbody_thermal
+let poly_unit = 1e6*onoise_total_r.xhold.xamp.xrpp1.x0.rbody_thermal
 echo "load_unit_noise_uv = $&poly_unit"
 
 * sampled kT/C of both C_S, charge held on C_S + C_P
@@ -99,5 +83,6 @@ let ktc_mv = 1000*ktc
 echo "amplifier_noise_mv = $&amplifier_mv"
 echo "ktc_noise_mv = $&ktc_mv"
 echo "input_noise_mv = $&total_mv"
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -24,7 +24,8 @@ proc deck::spill {path text} {
 # Copy a deck's body into FOLDER as an include file
 # The title line and .end are dropped. The deck's own includes of the top levels are
 # copied beside it with $ROOT resolved, as the sign-off command does for a deck; a top
-# level named in SKIP is left to the caller.
+# level named in SKIP is left to the caller. Bench includes and $ROOT elsewhere resolve to
+# the project's root.
 proc deck::body {deck folder {name body.sp} {skip {}}} {
     variable root
     set lines [split [slurp $deck] \n]
@@ -43,10 +44,12 @@ proc deck::body {deck folder {name body.sp} {skip {}}} {
             set target [file join $folder $top]
             spill $target $text
             set line ".include $target"
+        } elseif {[regexp {^\.include\s+(benches/\S+)} $line -> path]} {
+            set line ".include [file join $root $path]"
         } elseif {[string trim $line] eq ".end"} {
             continue
         }
-        lappend body $line
+        lappend body [string map [list {$ROOT} $root] $line]
     }
 
     set copy [file join $folder $name]

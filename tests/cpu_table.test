@@ -1,0 +1,60 @@
+# CPU table tests
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+proc table_of {args} {
+    set folders {}
+    foreach name $args {
+        lappend folders [file join $::cases $name]
+    }
+    lassign [run_script cpu_table.tcl {*}$folders] status output
+    return [list $status [figure $output cpu_min]]
+}
+
+proc row_of {name bench} {
+    lassign [run_script cpu_table.tcl [file join $::cases $name]] status output
+    if {![regexp -line "^$name/$bench\\s+(\\d+)\\s+(\\S+)\$" $output -> runs minutes]} {
+        return absent
+    }
+    return [list $runs $minutes]
+}
+
+# Known answers
+test known-1 {two corners of one bench add up} {
+    row_of cpu_run spec/sine
+} {2 15.0}
+
+test known-2 {two cpu_s lines of one run add up} {
+    row_of cpu_run faults/bias_no_startup/spec/bias
+} {1 0.3}
+
+test known-3 {the whole run is every bench together} {
+    table_of cpu_run
+} {0 16.0}
+
+test known-4 {two run folders add up} {
+    table_of cpu_run cpu_run
+} {0 32.0}
+
+# Missing or garbled input must fail
+test bad-1 {a run without a cpu_s line} {
+    lindex [table_of cpu_missing] 0
+} 1
+
+test bad-2 {a cpu_s value the table cannot read} {
+    lindex [table_of cpu_garbled] 0
+} 1
+
+test bad-3 {a folder with no runs} {
+    table_of cpu_empty
+} {1 absent}
+
+test bad-4 {no such folder} {
+    table_of cpu_nowhere
+} {1 absent}
+
+test bad-5 {a missing run beside a good one still fails} {
+    lindex [table_of cpu_run cpu_missing] 0
+} 1
+
+cleanupTests
