@@ -23,8 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Run the converter at the typical corner and print its codes and SNDR
 sim: netlists rtl layout
-	signoff sim signoff/coulisse.toml sine --corner tt
-	@cat build/signoff/coulisse.sim.sine/spec/sine/tt/codes.log
+	@tclsh scripts/sim.tcl
 
 # Build everything, run the script tests, then sign off every configuration
 test: netlists rtl layout unit signoff

@@ -161,5 +161,6 @@ while m lt 8
   let m = m + 1
 end
 echo "dac_error_lsb = $&worst"
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -150,5 +150,6 @@ echo "settle_error_pct_r_minus7p5 = $&settle_low"
 echo "settle_error_pct_r_plus7p5 = $&settle_high"
 echo "gain_min = $&gain_min"
 echo "gain_max = $&gain_max"
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -162,5 +162,6 @@ while m < 10
 end
 echo "dac_error_lsb = $&dac_worst"
 echo "mid_error_lsb = $&mid_worst"
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

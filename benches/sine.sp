@@ -76,5 +76,6 @@ while m < 68
   echo "$line" >> codes.log
   let m = m + 1
 end
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -136,6 +136,8 @@ proc main {root} {
     puts "setup_slack_ns = $setup"
     puts "hold_slack_ns = $hold"
     puts "violations = $violations"
+    source [file join $root scripts cpu_seconds.tcl]
+    cpu_seconds::report
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

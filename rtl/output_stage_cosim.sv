@@ -34,6 +34,14 @@ module output_stage_cosim (
         if (d_in[22] === 1'b0 || d_in[22] === 1'b1)
             rst_n = d_in[22];
 
+    // Report each conversion as it is registered, so that a long run shows its progress
+    int conversions = 0;
+    always @(posedge clk) begin
+        conversions = conversions + 1;
+        $display("conversion %0d registered", conversions);
+        $fflush;
+    end
+
     output_stage stage (
         .clk(clk),
         .rst_n(rst_n),

@@ -20,18 +20,33 @@ proc cpu_seconds::stat {proc_root pid} {
     }
     set name [string range $line [expr {$open + 1}] [expr {$close - 1}]]
     set fields [regexp -all -inline {\S+} [string range $line [expr {$close + 1}] end]]
-    if {[llength $fields] < 13} {
+    if {[llength $fields] < 15} {
         error "short stat for process $pid: $line"
     }
     set parent [lindex $fields 1]
-    set utime [lindex $fields 11]
-    set stime [lindex $fields 12]
-    foreach value [list $parent $utime $stime] {
+    lassign [lrange $fields 11 14] utime stime cutime cstime
+    foreach value [list $parent $utime $stime $cutime $cstime] {
         if {![string is digit -strict $value]} {
             error "garbled stat for process $pid: $line"
         }
     }
-    return [dict create parent $parent name $name ticks [expr {$utime + $stime}]]
+    return [dict create parent $parent name $name ticks [expr {$utime + $stime}] \
+        child_ticks [expr {$cutime + $cstime}]]
+}
+
+# CPU of this process and of every child it has waited for, for a command bench
+proc cpu_seconds::with_children {{proc_root /proc} {pid ""}} {
+    if {$pid eq ""} {
+        set pid [pid]
+    }
+    set process [stat $proc_root $pid]
+    set ticks [expr {[dict get $process ticks] + [dict get $process child_ticks]}]
+    return [expr {$ticks / double([exec getconf CLK_TCK])}]
+}
+
+# Print a command bench's cpu_s line
+proc cpu_seconds::report {} {
+    puts [format "cpu_s = %.1f" [with_children]]
 }
 
 # Walk up from a process to the nearest ancestor with the given name

@@ -4,10 +4,11 @@
 namespace eval cpu_table {}
 
 # Find every run.log below a folder
+# A command bench's log counts the runs it starts, so the walk stops at the first run.log.
 proc cpu_table::logs {folder} {
-    set found {}
-    foreach path [glob -nocomplain -directory $folder -types f run.log] {
-        lappend found $path
+    set found [glob -nocomplain -directory $folder -types f run.log]
+    if {[llength $found] > 0} {
+        return $found
     }
     foreach sub [glob -nocomplain -directory $folder -types d *] {
         lappend found {*}[logs $sub]

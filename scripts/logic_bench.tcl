@@ -33,3 +33,7 @@ if {$value(checks) == 0} {
     puts stderr "the testbench checked nothing"
     exit 1
 }
+
+# Report the CPU of the bench and its tools
+source [file join $root scripts cpu_seconds.tcl]
+cpu_seconds::report

@@ -29,6 +29,16 @@ test known-5 {a name holding spaces and parentheses still reads its ticks} {
     cpu_of 201 "x (ngspice) y"
 } {0 5.0}
 
+# A command bench counts itself and the children it waited for
+source [file join $root scripts cpu_seconds.tcl]
+test children-1 {own 30 + 10 ticks and children's 500 + 60 at 100 a second} {
+    format %.1f [cpu_seconds::with_children [file join $cases proc_tree] 500]
+} 6.0
+
+test children-2 {a garbled child tick count fails} {
+    catch {cpu_seconds::with_children [file join $cases proc_tree] 400}
+} 1
+
 # Missing or garbled input must fail
 test bad-1 {no ngspice above} {
     cpu_of 300

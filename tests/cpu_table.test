@@ -30,11 +30,15 @@ test known-2 {two cpu_s lines of one run add up} {
 
 test known-3 {the whole run is every bench together} {
     table_of cpu_run
-} {0 16.0}
+} {0 18.0}
 
 test known-4 {two run folders add up} {
     table_of cpu_run cpu_run
-} {0 32.0}
+} {0 36.0}
+
+test known-5 {a command's own runs below it are counted once, in its log} {
+    row_of cpu_run spec/ramp
+} {1 2.0}
 
 # Missing or garbled input must fail
 test bad-1 {a run without a cpu_s line} {
