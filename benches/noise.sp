@@ -57,15 +57,6 @@ let alpha_m = alpha
 echo "hold_gain = $&gain_m"
 echo "alpha = $&alpha_m"
 
-* the amplifier's time constant from the hold gain's -3 dB point
-ac dec 40 1meg 10g
-let gain_db = db(abs(v(outp) - v(outn))/abs(v(dacp) - v(dacn)))
-meas ac gain_low_db find gain_db at=1meg
-let corner_db = gain_low_db - 3.0103
-meas ac corner_hz when gain_db=corner_db fall=1
-let amp_tau_ns = 1e9/(2*pi*corner_hz)
-echo "amp_tau_ns = $&amp_tau_ns"
-
 * ladder, DAC and amplifier noise at the output, integrated in V rms
 noise v(outp, outn) vrp dec 20 10k 10g 1
 setplot noise2
@@ -83,6 +74,15 @@ let ktc_mv = 1000*ktc
 echo "amplifier_noise_mv = $&amplifier_mv"
 echo "ktc_noise_mv = $&ktc_mv"
 echo "input_noise_mv = $&total_mv"
+
+* the amplifier's time constant from the hold gain's -3 dB point
+ac dec 40 1meg 10g
+let gain_db = db(abs(v(outp) - v(outn))/abs(v(dacp) - v(dacn)))
+meas ac gain_low_db find gain_db at=1meg
+let corner_db = gain_low_db - 3.0103
+meas ac corner_hz when gain_db=corner_db fall=1
+let amp_tau_ns = 1e9/(2*pi*corner_hz)
+echo "amp_tau_ns = $&amp_tau_ns"
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end
