@@ -59,3 +59,39 @@ and 0.96 mV at tt, slow_cold and fast_hot (clean-clone run 6), and 0.96 mV at ff
 The first version of the bench stopped with "Timestep too small" at the first clock edge
 after the 200 ns quiet stretch. The transient now has a 0.2 ns maximum step, and the clocks are
 piecewise-linear sources.
+
+Kick on the converter core
+--------------------------
+
+The earlier kick bench drove the comparators with its own clocks, held the DAC and the
+sampler still and added its own tap capacitance, so it did not judge the converter as built.
+``benches/kick.sp`` now instantiates ``coulisse_core`` with clock_gen's phases, with both inputs
+at x = 4 LSB (DAC level 4, so the residue is zero). Read from the waveforms at tt (scratch run
+of the same deck), the end of each conversion lifts tap28, tap32 and tap36 by about 50 mV as the
+DAC gates open and the fine latches reset at the same instant, and the taps are back within
+0.5 mV before the next sampling instant. The sampling instant moves the amplifier outputs by up
+to 15 mV in common mode. Neither can be told apart from the comparators in time, so the bench
+reads the taps at every coarse and fine decision instant against their value with clk held high
+(every comparator in reset), and every tap and both amplifier outputs while the fine latches
+fire (fclk rising to cnv falling) against their value just before, less the slope of the
+nanosecond before. ``kick_mv`` is the larger of the two.
+
+``signoff sim signoff/coulisse.toml kick --corner C`` (schematic, comparator unchanged) gave
+the following.
+
+===========================  ===================  =================  =========
+point                        taps at a decision   fine latches fire  kick_mv
+===========================  ===================  =================  =========
+tt                           0.481 mV             0.470 mV           0.481 mV
+slow_cold                    0.228 mV             0.159 mV           0.228 mV
+fast_hot                     1.165 mV             0.632 mV           1.165 mV
+ss, -40 C, 1.98 V            0.425 mV             0.299 mV           0.425 mV
+ff, 125 C, 1.62 V            1.483 mV             0.639 mV           1.483 mV
+===========================  ===================  =================  =========
+
+The row is missed at fast_hot and at ff, 125 C, 1.62 V. In a scratch run of the same deck at
+ff, 125 C, 1.62 V every tap is lowest at the coarse decision, mid-ladder most (tap20 1.48 mV,
+tap4 and tap60 about 0.5 mV). The taps start to fall about 0.3 ns after the top-plate reset
+gates open and before cclk rises, while the amplifier outputs fall by about 8 mV in common mode
+and the fine preamplifier tails follow them. The fine latches' reset is not the cause here,
+because the taps are back within 0.3 mV before each sampling instant.

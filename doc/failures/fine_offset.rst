@@ -31,3 +31,29 @@ With the residue amplifier redrawn (``residue_amp_load.rst``) the same bench giv
 amplifier's output common mode and source impedance are what changed at f12's inputs; which
 of them moved the offset was not isolated. The
 row is met, and the bench itself is still the one R20 finds unlike the converter.
+
+Offset on the converter core
+----------------------------
+
+The ramp bench above held the other fourteen fine comparators in reset, had no coarse flash and
+drove its own clocks, so it missed the offset that comes from every latch firing on the real
+amplifier and ladder sources. ``benches/offset.sp`` now instantiates ``coulisse_core`` with
+clock_gen's phases and the coarse input at x = 4 LSB, and bisects the main input over
+8 +- 1.28 LSB in eight conversions of one run (0.01 LSB at the end). The figure is f12's
+differential input at the decision instants of the final bracket, over 62.5 mV. A seed whose
+decision never flips prints no figure and exits with an error, and ``signoff sim`` then reports
+the row as not measured and exits 1 (checked with the window moved to 11 +- 1.28 LSB).
+
+``signoff sim signoff/coulisse.toml offset --corner tt`` (30 seeds, schematic, comparator
+unchanged) gave a mean of +0.004 LSB and a sigma of 0.064 LSB (4.0 mV at the comparator's
+pins), so mean plus or minus three sigma spans -0.188 to +0.197 LSB, inside the 0.25 LSB limit.
+The seeds ran 38 to 60 CPU-s each (47.7 on average). The whole trip at the converter input,
+front end included, spans -0.555 to +0.535 LSB over the same seeds.
+
+A DC run of the comparator alone with the bias cell over the same 30 seeds puts 3.6 mV of
+sigma in the preamplifier, of which about 3.5 mV is the two input pairs (doubling their width
+gave 2.6 mV). The in-circuit 4.0 mV is within the 4.5 mV the cell is allowed, so the pairs
+were not enlarged. Larger pairs would add to the 415 fF of comparator gate on each amplifier
+output that already keeps the amplifier from settling in its budget
+(``residue_amp_load.rst``), and their gate capacitance carries the amplifier's common-mode
+step into the ladder (``comparator_preamp_kick.rst``).
