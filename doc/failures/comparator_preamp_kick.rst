@@ -89,9 +89,15 @@ ss, -40 C, 1.98 V            0.425 mV             0.299 mV           0.425 mV
 ff, 125 C, 1.62 V            1.483 mV             0.639 mV           1.483 mV
 ===========================  ===================  =================  =========
 
-The row is missed at fast_hot and at ff, 125 C, 1.62 V. In a scratch run of the same deck at
-ff, 125 C, 1.62 V every tap is lowest at the coarse decision, mid-ladder most (tap20 1.48 mV,
-tap4 and tap60 about 0.5 mV). The taps start to fall about 0.3 ns after the top-plate reset
-gates open and before cclk rises, while the amplifier outputs fall by about 8 mV in common mode
-and the fine preamplifier tails follow them. The fine latches' reset is not the cause here,
-because the taps are back within 0.3 mV before each sampling instant.
+The row is missed at fast_hot and at ff, 125 C, 1.62 V. There the mid-ladder taps move most
+(tap20 1.48 mV, tap4 and tap60 about 0.5 mV), and a scratch run of the same deck shows every
+tap lowest at the coarse decision. The fine latches' reset is not the cause, because the taps are
+back within 0.3 mV before each sampling instant. After the top-plate reset gates open, the
+top plates rise by about 40 mV in common mode and the DAC nodes follow by up to 13 mV, then
+fall to 22 mV below idle as the precharge gates open. The taps follow the DAC nodes at about a
+sixth of their swing (dacp falls 11 mV and tap32 2.1 mV between 70.6 and 71.0 ns, cclk
+crossing half the supply at 70.94 ns), which points at the DAC gates' capacitance to the
+taps. That path was not isolated further. The comparators' own share is small: with the pairs at W = 7.5, 15 and 24 um (scratch
+runs, seven taps read) the worst tap at a decision was 1.45, 1.38 and 1.08 mV, so more gate on
+the taps lowers it rather than raises it. The dummy devices on the preamplifier outputs that
+were planned against the latch reset would not act on this path, and were not tried.
