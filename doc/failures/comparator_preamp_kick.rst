@@ -91,8 +91,9 @@ ff, 125 C, 1.62 V            1.483 mV             0.639 mV           1.483 mV
 
 The row is missed at fast_hot and at ff, 125 C, 1.62 V. There the mid-ladder taps move most
 (tap20 1.48 mV, tap4 and tap60 about 0.5 mV), and a scratch run of the same deck shows every
-tap lowest at the coarse decision. The fine latches' reset is not the cause, because the taps are
-back within 0.3 mV before each sampling instant. After the top-plate reset gates open, the
+tap lowest at the coarse decision. The coarse latches cannot be the cause, since the taps are read as
+cclk crosses half the supply, before the latches have moved. The fine latches' reset is not the
+cause either, because the taps are back within 0.3 mV before each sampling instant. After the top-plate reset gates open, the
 top plates rise by about 40 mV in common mode and the DAC nodes follow by up to 13 mV, then
 fall to 22 mV below idle as the precharge gates open. The taps follow the DAC nodes at about a
 sixth of their swing (dacp falls 11 mV and tap32 2.1 mV between 70.6 and 71.0 ns, cclk
