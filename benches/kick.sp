@@ -166,6 +166,6 @@ echo "kick_tap_decision_mv = $&kick_tap_decision_mv"
 echo "kick_fine_fire_mv = $&kick_fine_fire_mv"
 echo "kick_mv = $&kick_mv"
 * The usual awk line loses its fields to ngspice's own $ substitution, so a script prints the CPU.
-shell sh $ROOT/scripts/cpu_seconds.sh
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -149,6 +149,6 @@ echo "trip between x = $&lo and $&hi LSB"
 echo "fine_offset_lsb = $&fine_offset_lsb"
 echo "front_end_offset_lsb = $&front_end_offset_lsb"
 * The usual awk line loses its fields to ngspice's own $ substitution, so a script prints the CPU.
-shell sh $ROOT/scripts/cpu_seconds.sh
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end
