@@ -3,13 +3,23 @@
 
 namespace eval cpu_table {}
 
-# Find every run.log below a folder
-# A command bench's log counts the runs it starts, so the walk stops at the first run.log.
+# Tell the sign-off command's own report of a fault run from a bench's log
+proc cpu_table::is_report {path} {
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    return [string match "signoff *" $first]
+}
+
+# Find every bench's run.log below a folder
+# A command bench's log counts the runs it starts, so the walk stops at the first run.log,
+# unless that is the report of a fault run, whose benches lie below it.
 proc cpu_table::logs {folder} {
     set found [glob -nocomplain -directory $folder -types f run.log]
-    if {[llength $found] > 0} {
+    if {[llength $found] > 0 && ![is_report [lindex $found 0]]} {
         return $found
     }
+    set found {}
     foreach sub [glob -nocomplain -directory $folder -types d *] {
         lappend found {*}[logs $sub]
     }

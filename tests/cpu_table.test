@@ -40,6 +40,10 @@ test known-5 {a command's own runs below it are counted once, in its log} {
     row_of cpu_run spec/ramp
 } {1 2.0}
 
+test faults-1 {a fault run's benches count below its report, and a fault with none adds nothing} {
+    list [table_of cpu_faults] [row_of cpu_faults faults/bias_dead/run/spec/bias]
+} {{0 2.0} {1 1.5}}
+
 # Missing or garbled input must fail
 test bad-1 {a run without a cpu_s line} {
     lindex [table_of cpu_missing] 0

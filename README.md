@@ -81,6 +81,10 @@ Run the converter at the typical corner and print its codes and SNDR:
 
     make sim
 
+It simulates 68 conversions of a near-Nyquist sine through the whole converter at tt, 1.8 V and
+27 C, reports every 30 s how many conversions the output stage has registered, and takes about
+6 minutes of one core.
+
 Build everything from source, run the script tests and sign off every configuration:
 
     make test
@@ -93,8 +97,7 @@ make targets whose results are committed under `doc/results/`, failures included
 | target | what it runs |
 |---|---|
 | `make skew-run` | effective coarse-to-main skew on a 4 LSB/ns ramp at slow_cold and fast_hot |
-| `make crossings` | bias, cmfb, gain, amplifier settling, clock timing and kick benches at the supply, temperature and passive crossings, kick and ladder at a 1.09 V and 1.11 V input common mode |
-| `make amp-settle` | residue amplifier gain at the fine decision instant and its supply power, three corners, with a behavioural DAC step |
+| `make crossings` | bias, cmfb, gain, clock timing and kick benches at the supply, temperature and passive crossings, kick and ladder at a 1.09 V and 1.11 V input common mode |
 | `make clock-timing` | clock_gen phases, three corners |
 | `make comparator-char` | comparator thresholds, preamplifier, current and decision time |
 | `make switch-ron` | DAC and precharge gate on-resistance at slow_cold |
