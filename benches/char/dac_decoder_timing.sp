@@ -1,11 +1,7 @@
 DAC decoder timing, all eight codes and the fallback
+* Run through scripts/run_char.tcl, which supplies the corner and the cells.
 
-* Corner: slow_cold. For another corner change the .lib section, .temp and vdd.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-.param vdd=1.62 vcm=1.1
 .option klu
-.include build/xschem/dac_decoder.spice
 
 * Driver for cnv, two inverters like the clock generator's last stages
 .subckt driver in out vdd vss
@@ -99,78 +95,92 @@ xp7 sel_b7 tap pload
 cw7 sel7 0 10f
 cwb7 sel_b7 0 10f
 
-* Sum of the selects, one line high gives vdd
-bselected selected 0 v=v(sel0)+v(sel1)+v(sel2)+v(sel3)+v(sel4)+v(sel5)+v(sel6)+v(sel7)
-
-* Per cycle: completion to select, cnv falling to release, edges and double selects
-.meas tran select0 trig v(down1) val='vdd/2' rise=1 td=0n targ v(sel0) val='vdd/2' rise=1 td=0n
-.meas tran release0 trig v(cnv) val='vdd/2' fall=1 td=0n targ v(sel0) val='vdd/2' fall=1 td=0n
-.meas tran release_b0 trig v(cnv) val='vdd/2' fall=1 td=0n targ v(sel_b0) val='vdd/2' rise=1 td=0n
-.meas tran rise0 trig v(sel0) val='0.1*vdd' rise=1 td=0n targ v(sel0) val='0.9*vdd' rise=1 td=0n
-.meas tran fall_b0 trig v(sel_b0) val='0.9*vdd' fall=1 td=0n targ v(sel_b0) val='0.1*vdd' fall=1 td=0n
-.meas tran selected0 max v(selected) from=0n to=20n
-.meas tran level0 find v(sel0) at=10n
-.meas tran select1 trig v(up7) val='vdd/2' rise=1 td=20n targ v(sel7) val='vdd/2' rise=1 td=20n
-.meas tran release1 trig v(cnv) val='vdd/2' fall=1 td=20n targ v(sel7) val='vdd/2' fall=1 td=20n
-.meas tran release_b1 trig v(cnv) val='vdd/2' fall=1 td=20n targ v(sel_b7) val='vdd/2' rise=1 td=20n
-.meas tran rise1 trig v(sel7) val='0.1*vdd' rise=1 td=20n targ v(sel7) val='0.9*vdd' rise=1 td=20n
-.meas tran fall_b1 trig v(sel_b7) val='0.9*vdd' fall=1 td=20n targ v(sel_b7) val='0.1*vdd' fall=1 td=20n
-.meas tran selected1 max v(selected) from=20n to=40n
-.meas tran level1 find v(sel7) at=30n
-.meas tran select2 trig v(down4) val='vdd/2' rise=1 td=40n targ v(sel3) val='vdd/2' rise=1 td=40n
-.meas tran release2 trig v(cnv) val='vdd/2' fall=1 td=40n targ v(sel3) val='vdd/2' fall=1 td=40n
-.meas tran release_b2 trig v(cnv) val='vdd/2' fall=1 td=40n targ v(sel_b3) val='vdd/2' rise=1 td=40n
-.meas tran rise2 trig v(sel3) val='0.1*vdd' rise=1 td=40n targ v(sel3) val='0.9*vdd' rise=1 td=40n
-.meas tran fall_b2 trig v(sel_b3) val='0.9*vdd' fall=1 td=40n targ v(sel_b3) val='0.1*vdd' fall=1 td=40n
-.meas tran selected2 max v(selected) from=40n to=60n
-.meas tran level2 find v(sel3) at=50n
-.meas tran select3 trig v(down5) val='vdd/2' rise=1 td=60n targ v(sel4) val='vdd/2' rise=1 td=60n
-.meas tran release3 trig v(cnv) val='vdd/2' fall=1 td=60n targ v(sel4) val='vdd/2' fall=1 td=60n
-.meas tran release_b3 trig v(cnv) val='vdd/2' fall=1 td=60n targ v(sel_b4) val='vdd/2' rise=1 td=60n
-.meas tran rise3 trig v(sel4) val='0.1*vdd' rise=1 td=60n targ v(sel4) val='0.9*vdd' rise=1 td=60n
-.meas tran fall_b3 trig v(sel_b4) val='0.9*vdd' fall=1 td=60n targ v(sel_b4) val='0.1*vdd' fall=1 td=60n
-.meas tran selected3 max v(selected) from=60n to=80n
-.meas tran level3 find v(sel4) at=70n
-.meas tran select4 trig v(down2) val='vdd/2' rise=1 td=80n targ v(sel1) val='vdd/2' rise=1 td=80n
-.meas tran release4 trig v(cnv) val='vdd/2' fall=1 td=80n targ v(sel1) val='vdd/2' fall=1 td=80n
-.meas tran release_b4 trig v(cnv) val='vdd/2' fall=1 td=80n targ v(sel_b1) val='vdd/2' rise=1 td=80n
-.meas tran rise4 trig v(sel1) val='0.1*vdd' rise=1 td=80n targ v(sel1) val='0.9*vdd' rise=1 td=80n
-.meas tran fall_b4 trig v(sel_b1) val='0.9*vdd' fall=1 td=80n targ v(sel_b1) val='0.1*vdd' fall=1 td=80n
-.meas tran selected4 max v(selected) from=80n to=100n
-.meas tran level4 find v(sel1) at=90n
-.meas tran select5 trig v(down7) val='vdd/2' rise=1 td=100n targ v(sel6) val='vdd/2' rise=1 td=100n
-.meas tran release5 trig v(cnv) val='vdd/2' fall=1 td=100n targ v(sel6) val='vdd/2' fall=1 td=100n
-.meas tran release_b5 trig v(cnv) val='vdd/2' fall=1 td=100n targ v(sel_b6) val='vdd/2' rise=1 td=100n
-.meas tran rise5 trig v(sel6) val='0.1*vdd' rise=1 td=100n targ v(sel6) val='0.9*vdd' rise=1 td=100n
-.meas tran fall_b5 trig v(sel_b6) val='0.9*vdd' fall=1 td=100n targ v(sel_b6) val='0.1*vdd' fall=1 td=100n
-.meas tran selected5 max v(selected) from=100n to=120n
-.meas tran level5 find v(sel6) at=110n
-.meas tran select6 trig v(down3) val='vdd/2' rise=1 td=120n targ v(sel2) val='vdd/2' rise=1 td=120n
-.meas tran release6 trig v(cnv) val='vdd/2' fall=1 td=120n targ v(sel2) val='vdd/2' fall=1 td=120n
-.meas tran release_b6 trig v(cnv) val='vdd/2' fall=1 td=120n targ v(sel_b2) val='vdd/2' rise=1 td=120n
-.meas tran rise6 trig v(sel2) val='0.1*vdd' rise=1 td=120n targ v(sel2) val='0.9*vdd' rise=1 td=120n
-.meas tran fall_b6 trig v(sel_b2) val='0.9*vdd' fall=1 td=120n targ v(sel_b2) val='0.1*vdd' fall=1 td=120n
-.meas tran selected6 max v(selected) from=120n to=140n
-.meas tran level6 find v(sel2) at=130n
-.meas tran select7 trig v(down6) val='vdd/2' rise=1 td=140n targ v(sel5) val='vdd/2' rise=1 td=140n
-.meas tran release7 trig v(cnv) val='vdd/2' fall=1 td=140n targ v(sel5) val='vdd/2' fall=1 td=140n
-.meas tran release_b7 trig v(cnv) val='vdd/2' fall=1 td=140n targ v(sel_b5) val='vdd/2' rise=1 td=140n
-.meas tran rise7 trig v(sel5) val='0.1*vdd' rise=1 td=140n targ v(sel5) val='0.9*vdd' rise=1 td=140n
-.meas tran fall_b7 trig v(sel_b5) val='0.9*vdd' fall=1 td=140n targ v(sel_b5) val='0.1*vdd' fall=1 td=140n
-.meas tran selected7 max v(selected) from=140n to=160n
-.meas tran level7 find v(sel5) at=150n
-.meas tran fallback8 trig v(cnv) val='vdd/2' rise=1 td=160n targ v(sel3) val='vdd/2' rise=1 td=160n
-.meas tran release8 trig v(cnv) val='vdd/2' fall=1 td=160n targ v(sel3) val='vdd/2' fall=1 td=160n
-.meas tran release_b8 trig v(cnv) val='vdd/2' fall=1 td=160n targ v(sel_b3) val='vdd/2' rise=1 td=160n
-.meas tran rise8 trig v(sel3) val='0.1*vdd' rise=1 td=160n targ v(sel3) val='0.9*vdd' rise=1 td=160n
-.meas tran fall_b8 trig v(sel_b3) val='0.9*vdd' fall=1 td=160n targ v(sel_b3) val='0.1*vdd' fall=1 td=160n
-.meas tran selected8 max v(selected) from=160n to=180n
-.meas tran level8 find v(sel3) at=170n
 
 .control
 set num_threads=1
-save selected cnv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
+save vdd cnv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
 + up1 up2 up3 up4 up5 up6 up7 down1 down2 down3 down4 down5 down6 down7
 tran 5p 180n
+let half = v(vdd)[0]/2
+let low = v(vdd)[0]/10
+let high = v(vdd)[0]*0.9
+
+* sum of the selects, one line high gives vdd
+let selected = v(sel0)+v(sel1)+v(sel2)+v(sel3)+v(sel4)+v(sel5)+v(sel6)+v(sel7)
+
+* Per cycle: completion to select, cnv falling to release, edges and double selects
+meas tran select0 trig v(down1) val=$&half rise=1 td=0n targ v(sel0) val=$&half rise=1 td=0n
+meas tran release0 trig v(cnv) val=$&half fall=1 td=0n targ v(sel0) val=$&half fall=1 td=0n
+meas tran release_b0 trig v(cnv) val=$&half fall=1 td=0n targ v(sel_b0) val=$&half rise=1 td=0n
+meas tran rise0 trig v(sel0) val=$&low rise=1 td=0n targ v(sel0) val=$&high rise=1 td=0n
+meas tran fall_b0 trig v(sel_b0) val=$&high fall=1 td=0n targ v(sel_b0) val=$&low fall=1 td=0n
+meas tran selected0 max selected from=0n to=20n
+meas tran level0 find v(sel0) at=10n
+meas tran select1 trig v(up7) val=$&half rise=1 td=20n targ v(sel7) val=$&half rise=1 td=20n
+meas tran release1 trig v(cnv) val=$&half fall=1 td=20n targ v(sel7) val=$&half fall=1 td=20n
+meas tran release_b1 trig v(cnv) val=$&half fall=1 td=20n targ v(sel_b7) val=$&half rise=1 td=20n
+meas tran rise1 trig v(sel7) val=$&low rise=1 td=20n targ v(sel7) val=$&high rise=1 td=20n
+meas tran fall_b1 trig v(sel_b7) val=$&high fall=1 td=20n targ v(sel_b7) val=$&low fall=1 td=20n
+meas tran selected1 max selected from=20n to=40n
+meas tran level1 find v(sel7) at=30n
+meas tran select2 trig v(down4) val=$&half rise=1 td=40n targ v(sel3) val=$&half rise=1 td=40n
+meas tran release2 trig v(cnv) val=$&half fall=1 td=40n targ v(sel3) val=$&half fall=1 td=40n
+meas tran release_b2 trig v(cnv) val=$&half fall=1 td=40n targ v(sel_b3) val=$&half rise=1 td=40n
+meas tran rise2 trig v(sel3) val=$&low rise=1 td=40n targ v(sel3) val=$&high rise=1 td=40n
+meas tran fall_b2 trig v(sel_b3) val=$&high fall=1 td=40n targ v(sel_b3) val=$&low fall=1 td=40n
+meas tran selected2 max selected from=40n to=60n
+meas tran level2 find v(sel3) at=50n
+meas tran select3 trig v(down5) val=$&half rise=1 td=60n targ v(sel4) val=$&half rise=1 td=60n
+meas tran release3 trig v(cnv) val=$&half fall=1 td=60n targ v(sel4) val=$&half fall=1 td=60n
+meas tran release_b3 trig v(cnv) val=$&half fall=1 td=60n targ v(sel_b4) val=$&half rise=1 td=60n
+meas tran rise3 trig v(sel4) val=$&low rise=1 td=60n targ v(sel4) val=$&high rise=1 td=60n
+meas tran fall_b3 trig v(sel_b4) val=$&high fall=1 td=60n targ v(sel_b4) val=$&low fall=1 td=60n
+meas tran selected3 max selected from=60n to=80n
+meas tran level3 find v(sel4) at=70n
+meas tran select4 trig v(down2) val=$&half rise=1 td=80n targ v(sel1) val=$&half rise=1 td=80n
+meas tran release4 trig v(cnv) val=$&half fall=1 td=80n targ v(sel1) val=$&half fall=1 td=80n
+meas tran release_b4 trig v(cnv) val=$&half fall=1 td=80n targ v(sel_b1) val=$&half rise=1 td=80n
+meas tran rise4 trig v(sel1) val=$&low rise=1 td=80n targ v(sel1) val=$&high rise=1 td=80n
+meas tran fall_b4 trig v(sel_b1) val=$&high fall=1 td=80n targ v(sel_b1) val=$&low fall=1 td=80n
+meas tran selected4 max selected from=80n to=100n
+meas tran level4 find v(sel1) at=90n
+meas tran select5 trig v(down7) val=$&half rise=1 td=100n targ v(sel6) val=$&half rise=1 td=100n
+meas tran release5 trig v(cnv) val=$&half fall=1 td=100n targ v(sel6) val=$&half fall=1 td=100n
+meas tran release_b5 trig v(cnv) val=$&half fall=1 td=100n targ v(sel_b6) val=$&half rise=1 td=100n
+meas tran rise5 trig v(sel6) val=$&low rise=1 td=100n targ v(sel6) val=$&high rise=1 td=100n
+meas tran fall_b5 trig v(sel_b6) val=$&high fall=1 td=100n targ v(sel_b6) val=$&low fall=1 td=100n
+meas tran selected5 max selected from=100n to=120n
+meas tran level5 find v(sel6) at=110n
+meas tran select6 trig v(down3) val=$&half rise=1 td=120n targ v(sel2) val=$&half rise=1 td=120n
+meas tran release6 trig v(cnv) val=$&half fall=1 td=120n targ v(sel2) val=$&half fall=1 td=120n
+meas tran release_b6 trig v(cnv) val=$&half fall=1 td=120n targ v(sel_b2) val=$&half rise=1 td=120n
+meas tran rise6 trig v(sel2) val=$&low rise=1 td=120n targ v(sel2) val=$&high rise=1 td=120n
+meas tran fall_b6 trig v(sel_b2) val=$&high fall=1 td=120n targ v(sel_b2) val=$&low fall=1 td=120n
+meas tran selected6 max selected from=120n to=140n
+meas tran level6 find v(sel2) at=130n
+meas tran select7 trig v(down6) val=$&half rise=1 td=140n targ v(sel5) val=$&half rise=1 td=140n
+meas tran release7 trig v(cnv) val=$&half fall=1 td=140n targ v(sel5) val=$&half fall=1 td=140n
+meas tran release_b7 trig v(cnv) val=$&half fall=1 td=140n targ v(sel_b5) val=$&half rise=1 td=140n
+meas tran rise7 trig v(sel5) val=$&low rise=1 td=140n targ v(sel5) val=$&high rise=1 td=140n
+meas tran fall_b7 trig v(sel_b5) val=$&high fall=1 td=140n targ v(sel_b5) val=$&low fall=1 td=140n
+meas tran selected7 max selected from=140n to=160n
+meas tran level7 find v(sel5) at=150n
+meas tran fallback8 trig v(cnv) val=$&half rise=1 td=160n targ v(sel3) val=$&half rise=1 td=160n
+meas tran release8 trig v(cnv) val=$&half fall=1 td=160n targ v(sel3) val=$&half fall=1 td=160n
+meas tran release_b8 trig v(cnv) val=$&half fall=1 td=160n targ v(sel_b3) val=$&half rise=1 td=160n
+meas tran rise8 trig v(sel3) val=$&low rise=1 td=160n targ v(sel3) val=$&high rise=1 td=160n
+meas tran fall_b8 trig v(sel_b3) val=$&high fall=1 td=160n targ v(sel_b3) val=$&low fall=1 td=160n
+meas tran selected8 max selected from=160n to=180n
+meas tran level8 find v(sel3) at=170n
+
+* figures as name = value lines
+foreach cycle 0 1 2 3 4 5 6 7
+  foreach figure select release release_b rise fall_b selected level
+    print $figure$cycle
+  end
+end
+foreach figure fallback8 release8 release_b8 rise8 fall_b8 selected8 level8
+  print $figure
+end
 .endc
 .end
