@@ -379,12 +379,12 @@ since the bleed devices replace the PMOS loads, and it adds about 450 um2 of MIM
 Timing
 ------
 
-All times are from the falling clk edge, from ``make clock-timing``
-(``doc/results/clock_gen_timing.txt``). Its fast_hot run was stopped twice by the machine's
-out-of-memory killer (2.8 GB) while sign-off runs shared the machine, so fast_hot has no
-figures here. These runs were made before ``scripts/run_char.tcl`` gave ngspice the kit's
-compatibility mode, so multi-finger devices had other widths in them
-(``doc/failures/char_compatibility_mode.rst``); they were not run again.
+All times below are from ``make clock-timing`` (``doc/results/clock_gen_timing.txt``), on the
+schematics. The bench runs clock_gen among the converter's own comparators, dac_decoder,
+ladder_dac, sampler and bias with the core's wire loads, at x = 12 LSB and a residue 1 mV
+above f0's threshold. A second copy never hears from comparators f-7 and c4, so its
+conversion ends on both fallbacks. Times are from the falling clk edge unless the row names
+another.
 
 .. list-table::
    :header-rows: 1
@@ -393,35 +393,85 @@ compatibility mode, so multi-finger devices had other widths in them
      - tt
      - slow_cold
      - fast_hot
-   * - sampling instant, reset opens (rst_b)
+     - timing table
+   * - reset opens, rst falls
+     - 0.17 ns
+     - 0.23 ns
+     - 0.15 ns
+     - 0 to 0.3 ns
+   * - reset opens, rst_b rises
+     - 0.19 ns
+     - 0.23 ns
+     - 0.18 ns
+     - 0 to 0.3 ns
+   * - coarse comparators fire, after rst falls
      - 0.31 ns
-     - 0.39 ns
-     - not run
-   * - coarse comparators fire, after the sampling instant
-     - 0.40 ns
-     - 0.56 ns
-     - not run
-   * - precharge gates open, after the sampling instant
+     - 0.45 ns
+     - 0.27 ns
+     - see ``make skew-run``
+   * - precharge gates open, after rst falls
+     - 0.67 ns
      - 0.83 ns
-     - 1.03 ns
-     - not run
+     - 0.64 ns
+     - at least 0.2 ns
+   * - all seven coarse latches set
+     - 0.82 ns
+     - 1.14 ns
+     - 0.74 ns
+     - at most 2.5 ns
+   * - DAC select asserted
+     - 1.32 ns
+     - 1.90 ns
+     - 1.12 ns
+     - at most 3.0 ns
+   * - DAC select asserted on the decoder's fallback
+     - 2.71 ns
+     - 3.87 ns
+     - 2.05 ns
+     - about 3.0 ns
    * - fine comparators fire, after clk rises
-     - 0.94 ns
-     - 1.47 ns
-     - not run
+     - 0.93 ns
+     - 1.46 ns
+     - 0.72 ns
+     - 1 ns
    * - end of conversion after fclk, on completion
-     - 1.18 ns
-     - 1.72 ns
-     - not run
+     - 1.02 ns
+     - 1.67 ns
+     - 0.96 ns
+     -
    * - end of conversion after fclk, fallback
-     - 1.48 ns
-     - 2.03 ns
-     - not run
-   * - tracking
-     - 7.14 ns
-     - 5.73 ns
-     - not run
+     - 1.30 ns
+     - 1.91 ns
+     - 1.05 ns
+     - at most 2.5 ns at slow_cold
+   * - reset closes, after the DAC opens
+     - 0.16 ns
+     - 0.33 ns
+     - 0.08 ns
+     - DAC opens first
+   * - precharge closes, after the reset closes
+     - 0.21 ns
+     - 0.32 ns
+     - 0.16 ns
+     - reset closes first
+   * - tracking after a fallback
+     - 7.21 ns
+     - 5.65 ns
+     - 7.84 ns
+     - at least 5.5 ns
    * - code registered
      - clk rising, 30 ns
      - clk rising, 30 ns
      - clk rising, 30 ns
+     -
+
+The fine fallback ends a conversion 0.28 ns (tt), 0.25 ns (slow_cold) and 0.10 ns (fast_hot)
+after the completion of a comparator 1 mV from its threshold. The coarse clock follows the
+sample by two gate delays, and ``make skew-run`` gives an effective coarse-to-main skew of
+0.083 ns at slow_cold and 0.025 ns at fast_hot (``doc/results/skew.txt``).
+
+clock_gen has 140 MOS and dac_decoder 112, against 190 and 186 before
+(``doc/results/clock_gen_timing_before.txt`` has the figures of those blocks). The ladder
+bench at tt took 52 CPU-seconds in ``signoff sim`` against 75 before, measured as user and
+system time of the command with everything it started. ``benches/char/dac_decoder_timing.sp``
+times the decoder alone with driven comparator outputs (``doc/results/dac_decoder_timing.txt``).

@@ -54,9 +54,9 @@ Findings
    * - R5
      - Ending conversion 0.5 ns after fclk overlaps fine decisions.
      - blocks convert at slow_cold
-     - Conversion ends on completion of all fifteen fine latches, with a fallback of 2.47 ns
-       at slow_cold (1.82 ns at tt, 1.59 ns at fast_hot), in the order DAC open, reset close,
-       precharge close.
+     - Conversion ends on completion of all fifteen fine latches, with a fallback of 1.91 ns
+       at slow_cold (1.30 ns at tt, 1.05 ns at fast_hot), in the order DAC open, reset close,
+       precharge close (``make clock-timing``).
      - ladder bench, x = 4.01 LSB puts the residue 0.6 mV from f0's threshold at the amplifier
        output: code 36 at every corner (35 or 36 is a correct reading there). Sine at
        slow_cold: see `Corner status`_.
@@ -64,7 +64,7 @@ Findings
      - The ramp landed exactly on thresholds, and the decoder could give zero selects.
      - blocks agreement
      - Ramp at x = -32 + (n + 0.5)/2 LSB. The decoder reads the latched outputs and is enabled
-       on completion or a fallback (2.90 ns at slow_cold).
+       on completion or a fallback (select at 3.87 ns after clk falls at slow_cold).
      - ladder bench, both inputs exactly on c4's threshold: code 32 at tt, one select asserted
        (the bench fails the run on any other count). Kept as a case. Met. The ramp bench runs
        the model on the same 128 steps (agreement): see `Corner status`_.

@@ -140,7 +140,7 @@ C {lab_pin.sym} 1060 -60 2 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 900 60 2 0 {name=l25 lab=vss}
 C {lab_pin.sym} 900 140 2 0 {name=l26 lab=vss}
 C {lab_pin.sym} 900 220 2 0 {name=l27 lab=vss}
-T {fclk while clk is high, converting and past the RC; minimum} 920 200 0 0 0.15 0.15 {}
+T {fclk: clk high, converting and past the RC, minimum sizes} 920 200 0 0 0.15 0.15 {}
 N 1060 0 1160 0 {lab=fc_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -60 0 0 {name=Mfc1p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 60 0 0 {name=Mfc1n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -261,6 +261,7 @@ N 400 640 400 760 {lab=cnode}
 C {lab_pin.sym} 440 640 2 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 440 760 2 0 {name=l61 lab=vss}
 T {two gate delays set cclk's lag behind the sample} 280 890 0 0 0.15 0.15 {}
+T {NAND 1 um: cclk falls with rst_b} 520 930 0 0 0.15 0.15 {}
 N 440 700 480 700 {lab=csense}
 N 480 700 480 840 {lab=csense}
 C {lab_pin.sym} 480 770 0 0 {name=l261 lab=csense}
@@ -451,6 +452,7 @@ N 800 1340 800 1460 {lab=cnv_b}
 C {lab_pin.sym} 840 1340 2 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 840 1460 2 0 {name=l117 lab=vss}
 T {cnv to the decoder and d3} 660 1540 0 0 0.15 0.15 {}
+T {cnv_b and ph_a minimum} 660 1580 0 0 0.15 0.15 {}
 N 840 1400 920 1400 {lab=cnv}
 C {lab_pin.sym} 880 1400 3 0 {name=l118 lab=cnv}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1340 0 0 {name=Md3p L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -34,15 +34,16 @@ vcnv cnv_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
 xdrv cnv_src cnv vdd vss driver
 
 * Comparator outputs: early completions at +1.0 ns, the comparator at the thermometer
-* edge at +1.6 ns, each q 0.1 ns after its up or down. The codes are 0 7 3 4 1 6 2 5
+* edge at +1.6 ns. Each q settles 0.1 ns before its up or down, since the comparator
+* makes up and down from its latched q and qb. The codes are 0 7 3 4 1 6 2 5
 * and then 3 again with c6 never completing, so the last cycle runs on the fallback.
-vq1 q1 0 pwl(0 {0} 23.1n {0} 23.2n {vdd})
-vq2 q2 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 83.7n {vdd} 83.8n {0} 103.1n {0} 103.2n {vdd})
-vq3 q3 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 83.1n {vdd} 83.2n {0} 103.1n {0} 103.2n {vdd} 123.7n {vdd} 123.8n {0} 143.1n {0} 143.2n {vdd})
-vq4 q4 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 43.7n {vdd} 43.8n {0} 63.1n {0} 63.2n {vdd} 83.1n {vdd} 83.2n {0} 103.1n {0} 103.2n {vdd} 123.1n {vdd} 123.2n {0} 143.1n {0} 143.2n {vdd} 163.7n {vdd} 163.8n {0})
-vq5 q5 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 43.1n {vdd} 43.2n {0} 103.1n {0} 103.2n {vdd} 123.1n {vdd} 123.2n {0} 143.1n {0} 143.2n {vdd} 163.1n {vdd} 163.2n {0})
-vq6 q6 0 pwl(0 {0} 23.1n {0} 23.2n {vdd} 43.1n {vdd} 43.2n {0} 103.1n {0} 103.2n {vdd} 123.1n {vdd} 123.2n {0})
-vq7 q7 0 pwl(0 {0} 23.7n {0} 23.8n {vdd} 43.1n {vdd} 43.2n {0})
+vq1 q1 0 pwl(0 {0} 22.9n {0} 23n {vdd})
+vq2 q2 0 pwl(0 {0} 22.9n {0} 23n {vdd} 83.5n {vdd} 83.6n {0} 102.9n {0} 103n {vdd})
+vq3 q3 0 pwl(0 {0} 22.9n {0} 23n {vdd} 82.9n {vdd} 83n {0} 102.9n {0} 103n {vdd} 123.5n {vdd} 123.6n {0} 142.9n {0} 143n {vdd})
+vq4 q4 0 pwl(0 {0} 22.9n {0} 23n {vdd} 43.5n {vdd} 43.6n {0} 62.9n {0} 63n {vdd} 82.9n {vdd} 83n {0} 102.9n {0} 103n {vdd} 122.9n {vdd} 123n {0} 142.9n {0} 143n {vdd} 163.5n {vdd} 163.6n {0})
+vq5 q5 0 pwl(0 {0} 22.9n {0} 23n {vdd} 42.9n {vdd} 43n {0} 102.9n {0} 103n {vdd} 122.9n {vdd} 123n {0} 142.9n {0} 143n {vdd} 162.9n {vdd} 163n {0})
+vq6 q6 0 pwl(0 {0} 22.9n {0} 23n {vdd} 42.9n {vdd} 43n {0} 102.9n {0} 103n {vdd} 122.9n {vdd} 123n {0})
+vq7 q7 0 pwl(0 {0} 23.5n {0} 23.6n {vdd} 42.9n {vdd} 43n {0})
 vup1 up1 0 pwl(0 {0} 23n {0} 23.1n {vdd} 33n {vdd} 33.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 83n {0} 83.1n {vdd} 93n {vdd} 93.1n {0} 103n {0} 103.1n {vdd} 113n {vdd} 113.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
 vup2 up2 0 pwl(0 {0} 23n {0} 23.1n {vdd} 33n {vdd} 33.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 103n {0} 103.1n {vdd} 113n {vdd} 113.1n {0} 123n {0} 123.1n {vdd} 133n {vdd} 133.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})
 vup3 up3 0 pwl(0 {0} 23n {0} 23.1n {vdd} 33n {vdd} 33.1n {0} 43n {0} 43.1n {vdd} 53n {vdd} 53.1n {0} 63n {0} 63.1n {vdd} 73n {vdd} 73.1n {0} 103n {0} 103.1n {vdd} 113n {vdd} 113.1n {0} 143n {0} 143.1n {vdd} 153n {vdd} 153.1n {0} 163n {0} 163.1n {vdd} 173n {vdd} 173.1n {0})

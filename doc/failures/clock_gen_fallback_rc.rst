@@ -10,5 +10,6 @@ after fclk, 0.6 ps after the normal completion at 1 mV of residue, while at slow
 took 2.39 ns. The comparators' decision time follows the devices, not the passives. The
 same cut drove the fclk RC from clkb, which slowed rst by 44 ps at tt.
 
-Fix: two inverters with L = 1.15 um from fc_d set the fallback (1.79 ns at slow_cold),
-and fdrv drives the fclk RC again.
+Fix: two inverters with L = 1.2 um from fc_d set the fallback (1.91 ns at slow_cold and
+1.05 ns at fast_hot, 0.25 and 0.10 ns after the normal completion), and fdrv drives the
+fclk RC again.

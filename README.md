@@ -95,7 +95,7 @@ make targets whose results are committed under `doc/results/`, failures included
 | `make skew-run` | effective coarse-to-main skew on a 4 LSB/ns ramp at slow_cold and fast_hot |
 | `make crossings` | bias, cmfb, gain, amplifier settling, clock timing and kick benches at the supply, temperature and passive crossings, kick and ladder at a 1.09 V and 1.11 V input common mode |
 | `make amp-settle` | residue amplifier gain at the fine decision instant and its supply power, three corners, with a behavioural DAC step |
-| `make clock-timing` | clock_gen phases, three corners |
+| `make clock-timing` | clock_gen and dac_decoder phases among the real comparators and ladder, three corners |
 | `make comparator-char` | comparator thresholds, preamplifier, current and decision time |
 | `make switch-ron` | DAC and precharge gate on-resistance at slow_cold |
 | `make layout-png` | the picture of ladder_dac in `doc/` |
