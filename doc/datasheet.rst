@@ -472,6 +472,7 @@ sample by two gate delays, and ``make skew-run`` gives an effective coarse-to-ma
 
 clock_gen has 140 MOS and dac_decoder 112, against 190 and 186 before
 (``doc/results/clock_gen_timing_before.txt`` has the figures of those blocks). The ladder
-bench at tt took 52 CPU-seconds in ``signoff sim`` against 75 before, measured as user and
-system time of the command with everything it started. ``benches/char/dac_decoder_timing.sp``
+bench at tt took 51.6 CPU-seconds in ``signoff sim -j 1`` against 67.1 for the design before,
+both run side by side and measured as user and system time of the command with everything it
+started (``doc/results/ladder_gain.txt``). ``benches/char/dac_decoder_timing.sp``
 times the decoder alone with driven comparator outputs (``doc/results/dac_decoder_timing.txt``).
