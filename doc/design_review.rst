@@ -201,7 +201,8 @@ Findings
        slow_cold fell to 26.7 dB (``doc/failures/sampler_reset_lag.rst``). The reset gates
        are four times wider, and cclk now fires from rst_b through gates alone, with no RC.
      - ``make skew-run`` (``benches/char/skew.sp`` and ``scripts/skew.tcl``, ramp of 4 LSB/ns,
-       recorded in ``doc/results/skew.txt``): 0.29 ns at slow_cold and 0.13 ns at fast_hot, met.
+       recorded in ``doc/results/skew.txt``): 0.083 ns at slow_cold and 0.025 ns at fast_hot with
+       the reworked clock_gen (0.29 and 0.13 ns before it), met.
        Scratch runs of the same bench gave
        0.07 ns at tt.
 
