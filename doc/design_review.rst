@@ -203,7 +203,7 @@ Findings
      - ``make skew-run`` (``benches/char/skew.sp`` and ``scripts/skew.tcl``, ramp of 4 LSB/ns,
        recorded in ``doc/results/skew.txt``): 0.083 ns at slow_cold and 0.025 ns at fast_hot with
        the reworked clock_gen (0.29 and 0.13 ns before it), met.
-       Scratch runs of the same bench gave
+       Scratch runs of the same bench on the earlier clock_gen gave
        0.07 ns at tt.
 
 Findings after the corners were closed
