@@ -9,10 +9,9 @@ module coulisse_model (
     input  real         normal_draw,
     input  real         coarse_threshold_lsb [1:7],
     input  real         dac_level_lsb [0:7],
+    input  real         residue_gain [0:7],
+    input  real         residue_offset_mv [0:7],
     input  real         fine_threshold_mv [0:14],
-    input  real         residue_gain,
-    input  real         dac_tau_ns,
-    input  real         dac_settle_ns,
     input  real         noise_mv,
     output logic [6:0]  coarse,
     output logic [14:0] fine
@@ -22,9 +21,6 @@ module coulisse_model (
 
     real sampled_lsb;
     int  coarse_count;
-    real level_lsb;
-    real dac_lsb;
-    real residue_lsb;
     real residue_output_mv;
 
     // Sample the input with its noise and fire the coarse flash
@@ -37,16 +33,15 @@ module coulisse_model (
         end
     end
 
-    // Let the DAC node settle from the input towards the coarse level
-    // The DAC node starts from the input rather than from the last level, so a
-    // short settling time shrinks the residue instead of carrying over history.
+    // Amplify the residue of the selected segment
+    // Gain and offset are those measured at the fine decision instant, so the DAC's
+    // settling error is already inside them.
     always @(posedge fine_clock) begin
-        level_lsb = dac_level_lsb[coarse_count];
-        dac_lsb = level_lsb + (sampled_lsb - level_lsb) * $exp(-dac_settle_ns / dac_tau_ns);
-        residue_lsb = sampled_lsb - dac_lsb;
-        residue_output_mv = residue_gain * residue_lsb * LSB_MV;
+        residue_output_mv = residue_gain[coarse_count]
+                            * (sampled_lsb - dac_level_lsb[coarse_count]) * LSB_MV
+                            + residue_offset_mv[coarse_count];
 
-        // Fire the fine flash on the amplified residue
+        // Fire the fine flash
         for (int j = 0; j < 15; j++)
             fine[j] = residue_output_mv > fine_threshold_mv[j];
     end

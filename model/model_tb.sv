@@ -4,7 +4,7 @@
 
 module model_tb;
 
-    localparam int  PARAMETER_COUNT = 34;
+    localparam int  PARAMETER_COUNT = 47;
     localparam int  WARMUP_CONVERSIONS = 2;
     localparam int  MAX_CONVERSIONS = 1 << 20;
     localparam real RAMP_START_LSB = -32.5;
@@ -24,10 +24,9 @@ module model_tb;
 
     real coarse_threshold_lsb [1:7];
     real dac_level_lsb [0:7];
+    real residue_gain [0:7];
+    real residue_offset_mv [0:7];
     real fine_threshold_mv [0:14];
-    real residue_gain;
-    real dac_tau_ns;
-    real dac_settle_ns;
     real noise_mv;
 
     string parameter_names [PARAMETER_COUNT];
@@ -51,10 +50,9 @@ module model_tb;
         .normal_draw(normal_draw),
         .coarse_threshold_lsb(coarse_threshold_lsb),
         .dac_level_lsb(dac_level_lsb),
-        .fine_threshold_mv(fine_threshold_mv),
         .residue_gain(residue_gain),
-        .dac_tau_ns(dac_tau_ns),
-        .dac_settle_ns(dac_settle_ns),
+        .residue_offset_mv(residue_offset_mv),
+        .fine_threshold_mv(fine_threshold_mv),
         .noise_mv(noise_mv),
         .coarse(coarse),
         .fine(fine)
@@ -150,12 +148,12 @@ module model_tb;
             parameter_names[k - 1] = $sformatf("coarse_threshold_lsb_%0d", k);
         for (int j = 0; j < 15; j++)
             parameter_names[7 + j] = $sformatf("fine_threshold_mv_%0d", j);
-        parameter_names[22] = "residue_gain";
-        parameter_names[23] = "dac_tau_ns";
-        parameter_names[24] = "dac_settle_ns";
-        parameter_names[25] = "noise_mv";
-        for (int c = 0; c < 8; c++)
-            parameter_names[26 + c] = $sformatf("dac_level_lsb_%0d", c);
+        for (int c = 0; c < 8; c++) begin
+            parameter_names[22 + c] = $sformatf("dac_level_lsb_%0d", c);
+            parameter_names[30 + c] = $sformatf("residue_gain_%0d", c);
+            parameter_names[38 + c] = $sformatf("residue_offset_mv_%0d", c);
+        end
+        parameter_names[46] = "noise_mv";
     endtask
 
     // Read name = value lines, refusing anything unknown, repeated, missing or not a number
@@ -201,6 +199,10 @@ module model_tb;
                 $fatal(1, "model_tb: %s:%0d: %s is not a number: %s", path, line_number, name,
                        value_text);
             parameter_values[index] = to_real(value_text);
+            if (parameter_values[index] != parameter_values[index]
+                || parameter_values[index] > 1.0e30 || parameter_values[index] < -1.0e30)
+                $fatal(1, "model_tb: %s:%0d: %s is not a finite number: %s", path, line_number,
+                       name, value_text);
             parameter_given[index] = 1'b1;
         end
         $fclose(file);
@@ -214,17 +216,13 @@ module model_tb;
             coarse_threshold_lsb[k] = parameter_values[k - 1];
         for (int j = 0; j < 15; j++)
             fine_threshold_mv[j] = parameter_values[7 + j];
-        residue_gain = parameter_values[22];
-        dac_tau_ns = parameter_values[23];
-        dac_settle_ns = parameter_values[24];
-        noise_mv = parameter_values[25];
-        for (int c = 0; c < 8; c++)
-            dac_level_lsb[c] = parameter_values[26 + c];
+        for (int c = 0; c < 8; c++) begin
+            dac_level_lsb[c] = parameter_values[22 + c];
+            residue_gain[c] = parameter_values[30 + c];
+            residue_offset_mv[c] = parameter_values[38 + c];
+        end
+        noise_mv = parameter_values[46];
 
-        if (dac_tau_ns <= 0.0)
-            $fatal(1, "model_tb: %s: dac_tau_ns must be positive", path);
-        if (dac_settle_ns < 0.0)
-            $fatal(1, "model_tb: %s: dac_settle_ns must not be negative", path);
         if (noise_mv < 0.0)
             $fatal(1, "model_tb: %s: noise_mv must not be negative", path);
     endtask

@@ -35,6 +35,12 @@ namespace eval block_params {
                 fine_threshold_mv_12 fine_threshold_mv_12
                 fine_threshold_mv_13 fine_threshold_mv_13
                 fine_threshold_mv_14 fine_threshold_mv_14
+            }
+            checks {preamp_drift_mv coarse_clock_ns fine_clock_ns}
+        }
+        residue {
+            deck benches/model/residue.sp
+            figures {
                 dac_level_lsb_0 dac_level_lsb_0
                 dac_level_lsb_1 dac_level_lsb_1
                 dac_level_lsb_2 dac_level_lsb_2
@@ -43,15 +49,22 @@ namespace eval block_params {
                 dac_level_lsb_5 dac_level_lsb_5
                 dac_level_lsb_6 dac_level_lsb_6
                 dac_level_lsb_7 dac_level_lsb_7
-            }
-            checks {preamp_drift_mv}
-        }
-        residue {
-            deck benches/model/residue.sp
-            figures {
-                residue_gain residue_gain
-                dac_tau_ns dac_tau_ns
-                dac_settle_ns dac_settle_ns
+                residue_gain_0 residue_gain_0
+                residue_gain_1 residue_gain_1
+                residue_gain_2 residue_gain_2
+                residue_gain_3 residue_gain_3
+                residue_gain_4 residue_gain_4
+                residue_gain_5 residue_gain_5
+                residue_gain_6 residue_gain_6
+                residue_gain_7 residue_gain_7
+                residue_offset_mv_0 residue_offset_mv_0
+                residue_offset_mv_1 residue_offset_mv_1
+                residue_offset_mv_2 residue_offset_mv_2
+                residue_offset_mv_3 residue_offset_mv_3
+                residue_offset_mv_4 residue_offset_mv_4
+                residue_offset_mv_5 residue_offset_mv_5
+                residue_offset_mv_6 residue_offset_mv_6
+                residue_offset_mv_7 residue_offset_mv_7
             }
             checks {}
         }
@@ -226,9 +239,11 @@ proc block_params::main {arguments} {
     file delete $outfile
 
     set parameters [dict create]
+    set start_cpu [child_cpu]
     foreach name [dict keys $runs] {
         set parameters [dict merge $parameters [run $name $corner $header $netlist $folder]]
     }
+    set end_cpu [child_cpu]
 
     set lines {}
     dict for {name value} $parameters {
@@ -239,6 +254,28 @@ proc block_params::main {arguments} {
     close $channel
     puts [join $lines \n]
     puts "wrote $outfile"
+    if {$start_cpu ne "" && $end_cpu ne ""} {
+        puts [format "cpu_s = %.1f" [expr {$end_cpu - $start_cpu}]]
+    }
+}
+
+# Run this script as a child of a bench, relaying its progress with a prefix
+# Its own cpu_s line is relayed under another name, so the bench's log holds one cpu_s.
+proc block_params::run_child {outfile log} {
+    variable root
+    set failed [catch {
+        exec [info nameofexecutable] [file join $root scripts block_params.tcl] $outfile >$log 2>@1
+    } message]
+    if {[file exists $log]} {
+        foreach line [split [string trimright [deck::slurp $log]] \n] {
+            regsub {^cpu_s = } $line {block_cpu_s = } line
+            puts "block_params: $line"
+        }
+        flush stdout
+    }
+    if {$failed} {
+        error "block runs failed: $message"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

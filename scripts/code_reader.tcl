@@ -157,6 +157,28 @@ proc codelog::max_code_difference {rows other_rows} {
     return [list $worst $common]
 }
 
+# Count the shared steps whose codes differ
+proc codelog::code_mismatches {rows other_rows} {
+    foreach row $other_rows {
+        set other([lindex $row 0]) [lindex $row 2]
+    }
+    set mismatches 0
+    set common 0
+    foreach row $rows {
+        lassign $row step input code
+        if {[info exists other($step)]} {
+            incr common
+            if {$code != $other($step)} {
+                incr mismatches
+            }
+        }
+    }
+    if {$common == 0} {
+        error "the two logs share no step"
+    }
+    return $mismatches
+}
+
 # Resolve LOG or --bench into a path
 proc codelog::log_path {argument} {
     if {$argument ne "--bench"} {
@@ -181,6 +203,7 @@ proc codelog::main {arguments} {
         set other_path [lindex $arguments 1]
         set other_rows [load $other_path]
         lassign [max_code_difference $rows $other_rows] difference common
+        set mismatches [code_mismatches $rows $other_rows]
         puts stderr "code_reader: $common steps shared with $other_path"
         if {$common != [llength $rows] || $common != [llength $other_rows]} {
             puts stderr "code_reader: note that the logs have [llength $rows] and [llength $other_rows] steps"
@@ -191,6 +214,7 @@ proc codelog::main {arguments} {
     puts "max_code_error_lsb = [max_code_error $rows]"
     if {[info exists difference]} {
         puts "model_code_diff_lsb = $difference"
+        puts "code_mismatches = $mismatches"
     }
 }
 

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model.tcl]
+source [file join $root scripts block_params.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
@@ -16,7 +17,7 @@ if {[catch {
     # Extract the block parameters at this corner
     set parameters [file join $work parameters.txt]
     puts "model_bench: block runs at $env(SIGNOFF_CORNER)"
-    exec tclsh [file join $root scripts block_params.tcl] $parameters >@stdout 2>@stderr
+    block_params::run_child $parameters [file join $work block_params.log]
 
     # Run the model on the sine and the histogram ramp
     set folder [file join $work model]
@@ -30,3 +31,4 @@ if {[catch {
 
 puts [format "sndr_db = %.3f" $sndr_db]
 puts [format "dnl_lsb = %.3f" $dnl_lsb]
+puts [format "cpu_s = %.1f" [block_params::child_cpu]]

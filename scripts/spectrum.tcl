@@ -8,6 +8,7 @@ namespace eval spectrum {
     variable minimum_samples 16
     variable peak_margin_db 10.0
     variable leakage_margin_db 20.0
+    variable fit_iterations 20
 }
 
 # Return the power of every DFT bin 0..N-1
@@ -95,6 +96,104 @@ proc spectrum::sndr {samples wanted_bin} {
     return [list $bin [decibels [expr {$signal / $noise}]]]
 }
 
+# Solve the square system A x = b by Gaussian elimination with partial pivoting
+proc spectrum::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "the sine fit is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# Fit A cos(w n) + B sin(w n) + C to the samples, w starting at the signal bin
+# Each pass solves for A, B, C and a step in w from the linearised sine.
+proc spectrum::sine_fit {samples bin} {
+    variable fit_iterations
+    set count [llength $samples]
+    set pi [expr {acos(-1.0)}]
+    set frequency [expr {2.0 * $pi * $bin / $count}]
+    set a 0.0
+    set b 0.0
+    for {set pass 0} {$pass < $fit_iterations} {incr pass} {
+        set normal [lrepeat 4 [lrepeat 4 0.0]]
+        set right [lrepeat 4 0.0]
+        set n 0
+        foreach sample $samples {
+            set phase [expr {$frequency * $n}]
+            set row [list [expr {cos($phase)}] [expr {sin($phase)}] 1.0 \
+                [expr {$n * (-$a * sin($phase) + $b * cos($phase))}]]
+            for {set i 0} {$i < 4} {incr i} {
+                for {set j 0} {$j < 4} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+                }
+                lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $sample}]
+            }
+            incr n
+        }
+
+        # The first pass holds w, since A and B are not known yet
+        if {$pass == 0} {
+            set three [solve [lmap line [lrange $normal 0 2] {lrange $line 0 2}] [lrange $right 0 2]]
+            lassign $three a b offset
+            continue
+        }
+        lassign [solve $normal $right] a b offset step
+        set frequency [expr {$frequency + $step}]
+        if {abs($step) < 1e-12} {
+            break
+        }
+    }
+    return [list $a $b $offset $frequency]
+}
+
+# Count the samples that differ from an ideal 6-bit quantiser of the fitted sine
+# The fit runs through the middle of each code, so the ideal code is the fit rounded.
+proc spectrum::code_mismatches {samples bin} {
+    lassign [sine_fit $samples $bin] a b offset frequency
+    set mismatches 0
+    set n 0
+    foreach sample $samples {
+        set fitted [expr {$a * cos($frequency * $n) + $b * sin($frequency * $n) + $offset}]
+        set ideal [expr {min(max(int(floor($fitted + 0.5)), 0), 63)}]
+        if {$sample != $ideal} {
+            incr mismatches
+        }
+        incr n
+    }
+    return $mismatches
+}
+
 proc spectrum::main {arguments} {
     set wanted_bin ""
     set paths {}
@@ -128,9 +227,11 @@ proc spectrum::main {arguments} {
     puts stderr "spectrum: [llength $samples] samples from $path"
 
     lassign [sndr $samples $wanted_bin] bin sndr_db
+    set mismatches [code_mismatches $samples $bin]
     puts "samples = [llength $samples]"
     puts "signal_bin = $bin"
     puts [format "sndr_db = %.3f" $sndr_db]
+    puts "code_mismatches = $mismatches"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

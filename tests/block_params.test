@@ -19,22 +19,37 @@ proc figures_of {run name} {
 }
 
 # Known answers
-test known-1 {thresholds log gives the 22 thresholds, the DAC levels and the preamplifier check} {
+test known-1 {thresholds log gives the 22 thresholds and the clock and preamplifier checks} {
     figures_of thresholds block_params_thresholds.log
-} {coarse_threshold_lsb_1 -23.9043 coarse_threshold_lsb_2 -15.9395 coarse_threshold_lsb_3 -7.97461\
- coarse_threshold_lsb_4 -0.00976562 coarse_threshold_lsb_5 7.95898 coarse_threshold_lsb_6 15.9238\
- coarse_threshold_lsb_7 23.8887 fine_threshold_mv_0 -435.226 fine_threshold_mv_1 -373.001\
- fine_threshold_mv_2 -310.776 fine_threshold_mv_3 -248.55 fine_threshold_mv_4 -186.325\
- fine_threshold_mv_5 -124.1 fine_threshold_mv_6 -61.8439 fine_threshold_mv_7 0.350952\
- fine_threshold_mv_8 62.6068 fine_threshold_mv_9 124.832 fine_threshold_mv_10 187.057\
- fine_threshold_mv_11 249.283 fine_threshold_mv_12 311.508 fine_threshold_mv_13 373.734\
- fine_threshold_mv_14 435.959 dac_level_lsb_0 -27.7604 dac_level_lsb_1 -19.8289\
- dac_level_lsb_2 -11.8973 dac_level_lsb_3 -3.96578 dac_level_lsb_4 3.96578 dac_level_lsb_5 11.8973\
- dac_level_lsb_6 19.8289 dac_level_lsb_7 27.7604 preamp_drift_mv 0.00169688}
+} {coarse_threshold_lsb_1 -23.8027 coarse_threshold_lsb_2 -15.877 coarse_threshold_lsb_3 -7.91992\
+ coarse_threshold_lsb_4 -0.0136719 coarse_threshold_lsb_5 7.91992 coarse_threshold_lsb_6 15.877\
+ coarse_threshold_lsb_7 23.791 fine_threshold_mv_0 -432.877 fine_threshold_mv_1 -370.895\
+ fine_threshold_mv_2 -308.975 fine_threshold_mv_3 -248.642 fine_threshold_mv_4 -186.722\
+ fine_threshold_mv_5 -123.581 fine_threshold_mv_6 -62.2406 fine_threshold_mv_7 -0.167847\
+ fine_threshold_mv_8 62.2101 fine_threshold_mv_9 123.703 fine_threshold_mv_10 186.722\
+ fine_threshold_mv_11 248.642 fine_threshold_mv_12 308.975 fine_threshold_mv_13 370.895\
+ fine_threshold_mv_14 432.877 preamp_drift_mv 0.0576339 coarse_clock_ns 0.620383 fine_clock_ns 10.9451}
 
-test known-2 {residue log gives gain, DAC time constant and settling time} {
+test known-2 {residue log gives the DAC level, gain and offset of each segment} {
     figures_of residue block_params_residue.log
-} {residue_gain 3.93063 dac_tau_ns 0.563217 dac_settle_ns 9.38897}
+} {dac_level_lsb_0 -27.7573 dac_level_lsb_1 -19.8267 dac_level_lsb_2 -11.896 dac_level_lsb_3 -3.96533\
+ dac_level_lsb_4 3.96533 dac_level_lsb_5 11.896 dac_level_lsb_6 19.8267 dac_level_lsb_7 27.7573\
+ residue_gain_0 4.06773 residue_gain_1 4.06651 residue_gain_2 4.07045 residue_gain_3 4.07364\
+ residue_gain_4 4.07297 residue_gain_5 4.06878 residue_gain_6 4.06395 residue_gain_7 4.06668\
+ residue_offset_mv_0 -1.68103 residue_offset_mv_1 -1.54914 residue_offset_mv_2 -1.03075\
+ residue_offset_mv_3 -0.36045 residue_offset_mv_4 0.367314 residue_offset_mv_5 1.01426\
+ residue_offset_mv_6 1.64727 residue_offset_mv_7 2.03758}
+
+test known-4 {the residue log's gain and offset rebuild its two readings of segment 0} {
+    set figures [figures_of residue block_params_residue.log]
+    set gain [dict get $figures residue_gain_0]
+    set level [dict get $figures dac_level_lsb_0]
+    set offset [dict get $figures residue_offset_mv_0]
+    regexp -line {^conversion 1: .*residue output (\S+) mV$} [case_text block_params_residue.log] -> low
+    regexp -line {^conversion 2: .*residue output (\S+) mV$} [case_text block_params_residue.log] -> high
+    list [expr {abs($gain * (-31 - $level) * 15.625 + $offset - $low) < 0.01}] \
+        [expr {abs($gain * (-25 - $level) * 15.625 + $offset - $high) < 0.01}]
+} {1 1}
 
 test known-3 {noise log gives the input-referred estimate and ignores the other figures} {
     figures_of noise block_params_noise.log
@@ -47,7 +62,7 @@ test bad-1 {a missing threshold fails} {
 
 test bad-2 {a garbled number fails} {
     figures_of residue block_params_garbled.log
-} {failed {figure residue_gain is not a number: "3.93O63"}}
+} {failed {figure residue_gain_3 is not a number: "4.07O64"}}
 
 test bad-3 {nan is not a figure} {
     figures_of noise block_params_nan.log
@@ -63,7 +78,7 @@ test bad-5 {a figure printed twice fails} {
 
 test bad-6 {the wrong log for a run fails on its first figure} {
     figures_of residue block_params_noise.log
-} {failed {figure residue_gain was not printed}}
+} {failed {figure dac_level_lsb_0 was not printed}}
 
 # Deck bodies and the command line
 test body-1 {a deck body loses its title line and .end, and its top level is copied} {

@@ -45,9 +45,23 @@ test compare-3 {model difference between two damaged logs} {
     figures [read_case ramp_small_error_first.log ramp_large_error_first.log] model_code_diff_lsb
 } {0 4}
 
+# Steps 20, 21, 80 and 81 differ in each damaged log, by different amounts
+test mismatch-1 {four differing steps with the smaller error first, in both orders} {
+    list [figures [read_case ramp_small_error_first.log ramp.log] code_mismatches] \
+        [figures [read_case ramp.log ramp_small_error_first.log] code_mismatches]
+} {{0 4} {0 4}}
+
+test mismatch-2 {the same log twice gives no mismatch} {
+    figures [read_case ramp.log ramp.log] code_mismatches
+} {0 0}
+
+test mismatch-3 {two damaged logs differ at the same four steps} {
+    figures [read_case ramp_small_error_first.log ramp_large_error_first.log] code_mismatches
+} {0 4}
+
 test compare-4 {no model difference without a second log} {
-    figures [read_case ramp.log] model_code_diff_lsb
-} {0 absent}
+    figures [read_case ramp.log] model_code_diff_lsb code_mismatches
+} {0 absent absent}
 
 # Bit order
 test order-1 {LSB-first columns named in the header read as the ramp} {

@@ -93,18 +93,30 @@ test steps-2 {the steps output carries the inputs in order} {
 } {-31.75 -0.25 0.25 17.3 31.75 -40.0 -24.5 -23.5 8.5 40.0}
 
 # A comparator fires only above its threshold, so an input exactly on a coarse
-# transition (0, -24 and 8 LSB) takes the lower code. The DAC is still 1.3e-5 of
-# its step short at the fine decision, so an input on a fine transition (1 and
-# -31 LSB) leaves a residue just above the fine threshold and takes the upper code.
-test steps-3 {inputs exactly on a transition follow the comparators and the settling} {
+# transition (0, -24 and 8 LSB) or a fine one (1 and -31 LSB) takes the lower code.
+test steps-3 {inputs exactly on a transition take the lower code} {
     model::steps $image [params quiet] [file join $cases model_steps_transitions.txt] $folder
-} {31 7 39 33 1}
+} {31 7 39 32 0}
 
 test steps-4 {a DAC level half an LSB high moves the codes of its own segment only} {
     set file [file join $cases model_steps_low_segment.txt]
     list [model::steps $image [params quiet] $file $folder] \
         [model::steps $image [params level_high] $file $folder]
 } {{1 2 25} {0 1 25}}
+
+# Residue gain and offset of one segment
+# Segment 2 spans -16 to -8 LSB around its level -12; 10 % more gain moves the steps
+# 3.75 LSB from the level by 0.375 LSB, across a transition.
+test segment-1 {10 % more gain in segment 2 moves the outer codes of segment 2 only} {
+    set file [file join $cases model_steps_segments.txt]
+    list [model::steps $image [params quiet] $file $folder] \
+        [model::steps $image [params gain_segment] $file $folder]
+} {{16 19 23 8 48 48 55 40} {15 19 24 8 48 48 55 40}}
+
+# Segment 6 spans 16 to 24 LSB; +0.3 LSB moves the steps at .75 into the next code.
+test segment-2 {+0.3 LSB of offset in segment 6 moves its steps at .75 only} {
+    model::steps $image [params offset_high] [file join $cases model_steps_segments.txt] $folder
+} {16 19 23 8 49 48 56 40}
 
 # Noise
 test noise-1 {the same seed repeats the codes and another seed changes a few} {
@@ -152,12 +164,14 @@ test fine-1 {a fine threshold half a step high gives a DNL of 0.5 LSB} {
 
 # Bad parameter files
 foreach {name case pattern} {
-    params-1 missing {dac_settle_ns is missing}
-    params-2 garbled {residue_gain is not a number}
+    params-1 missing {residue_offset_mv_7 is missing}
+    params-2 garbled {residue_gain_3 is not a number: 4.0x}
     params-3 duplicate {fine_threshold_mv_3 given twice}
-    params-4 unknown {unknown parameter residue_offset_mv}
+    params-4 unknown {unknown parameter dac_tau_ns}
     params-5 no_value {expected name = value}
     params-6 absent {cannot open parameter file}
+    params-8 nan {residue_offset_mv_2 is not a number: nan}
+    params-9 infinite {residue_gain_0 is not a finite number: 1e999}
 } {
     test $name "$case parameter file is refused" {
         refusal {model::sndr $image [params $case] $folder} $pattern
@@ -166,7 +180,7 @@ foreach {name case pattern} {
 
 test params-7 {a refused parameter file leaves no figure from an earlier run} {
     model::run $image [params ideal] ramp [file join $folder stale.txt] +points=4096
-    refusal {model::dnl $image [params missing] $folder} {dac_settle_ns is missing}
+    refusal {model::dnl $image [params missing] $folder} {residue_offset_mv_7 is missing}
 } {1 1}
 
 # Bad runs

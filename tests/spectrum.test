@@ -1,6 +1,7 @@
 # Spectrum tests
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root scripts spectrum.tcl]
 
 proc spectrum_of {name args} {
     return [run_script spectrum.tcl [file join $::cases $name] {*}$args]
@@ -70,6 +71,37 @@ test half-2 {half amplitude reads about 6 dB lower} {
     puts "    drop [format %.2f $drop] dB"
     expr {$drop > 4.5 && $drop < 7.5}
 } 1
+
+# Codes against an ideal quantiser of the four-parameter fit
+test mismatch-1 {ideal codes clear of every threshold give no mismatch} {
+    lassign [spectrum_of sine_clear.log] status output
+    list $status [figure $output code_mismatches]
+} {0 0}
+
+test mismatch-2 {one code raised by one gives one mismatch} {
+    lassign [spectrum_of sine_clear_altered.log] status output
+    list $status [figure $output code_mismatches]
+} {0 1}
+
+test mismatch-3 {the fit finds the sine's amplitude, offset and bin} {
+    set inputs [lmap row [case_rows sine_clear.log] {lindex $row 0}]
+    lassign [spectrum::sine_fit $inputs 31] a b offset frequency
+    list [within [expr {hypot($a, $b)}] 30.676 1e-5] [within $offset 0.0 1e-6] \
+        [within [expr {$frequency * 64 / (2 * acos(-1))}] 31.0 1e-9]
+} {1 1 1}
+
+test mismatch-4 {a code lowered by one counts, and so does each of two} {
+    set codes [lmap row [case_rows sine_clear.log] {lindex $row 1}]
+    set lowered [lreplace $codes 10 10 [expr {[lindex $codes 10] - 1}]]
+    set both [lreplace $lowered 40 40 [expr {[lindex $codes 40] + 1}]]
+    list [spectrum::code_mismatches $lowered 31] [spectrum::code_mismatches $both 31]
+} {1 2}
+
+test mismatch-5 {an offset of one code is the fit's, not a mismatch} {
+    set inputs [lmap row [case_rows sine_clear.log] {lindex $row 0}]
+    set offset [lmap x $inputs {expr {int(floor($x)) + 33}}]
+    spectrum::code_mismatches $offset 31
+} 0
 
 # Bad input
 foreach {name case arguments} {

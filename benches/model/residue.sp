@@ -1,7 +1,15 @@
-Coulisse residue: overall gain, DAC time constant and settling, whole analog core
+Coulisse residue: gain and offset of each coarse segment at the fine decision, whole analog core
 .include netlist/coulisse_core.spice
-* A warm-up conversion at x = 7 LSB, then x = 1 and x = 7 LSB. Both lie in coarse segment 4, whose
-* DAC level is +4 LSB, so the residues are -3 and +3 LSB. Sampling instants fall at 10, 30 and 50 ns.
+* The coarse flash has input ports of its own, held here at the centre of segment C, so the DAC
+* selects level C while the main input sets the residue r = -3 and then +3 LSB. Conversion 0 is a
+* warm-up at the first point; conversions 1 to 16 take segments 0 to 7 in turn, r = -3 before +3.
+* Sampling instants fall at 10 + 20m ns.
+*
+* The two residues sit at +-3 LSB because a segment spans r = -4..4 when the coarse decision is
+* right, and the secant through +-3 is the nearest two-point line to a least-squares fit of a
+* compressive (cubic) residue curve over that span. Both points also fall on fine thresholds
+* (k = -3 and 3), where the model must place those transitions. The DAC is read at rest at the
+* operating point, so the DAC's settling at the fine decision ends up in each segment's offset.
 
 * supplies and references through 20 Ohm
 Vdd vdd 0 {vdd}
@@ -10,12 +18,36 @@ Vrn vrn_src 0 {vrefn}
 Rrp vrp_src vrefp 20
 Rrn vrn_src vrefn 20
 
-* input through 200 Ohm, each value set 7 ns before its sampling instant
+* main input through 200 Ohm, each value set 7 ns before its sampling instant
 .param h = '1/128'
-Vinp vinp_src 0 pwl(0 '{vcm}+7*h' 23n '{vcm}+7*h' 23.1n '{vcm}+1*h' 43n '{vcm}+1*h' 43.1n '{vcm}+7*h')
-Vinn vinn_src 0 pwl(0 '{vcm}-7*h' 23n '{vcm}-7*h' 23.1n '{vcm}-1*h' 43n '{vcm}-1*h' 43.1n '{vcm}-7*h')
+Vinp vinp_src 0 pwl( 0 '{vcm}+h*(-31)' 43n '{vcm}+h*(-31)' 43.1n '{vcm}+h*(-25)' 63n '{vcm}+h*(-25)'
++ 63.1n '{vcm}+h*(-23)' 83n '{vcm}+h*(-23)' 83.1n '{vcm}+h*(-17)' 103n '{vcm}+h*(-17)'
++ 103.1n '{vcm}+h*(-15)' 123n '{vcm}+h*(-15)' 123.1n '{vcm}+h*(-9)' 143n '{vcm}+h*(-9)'
++ 143.1n '{vcm}+h*(-7)' 163n '{vcm}+h*(-7)' 163.1n '{vcm}+h*(-1)' 183n '{vcm}+h*(-1)'
++ 183.1n '{vcm}+h*1' 203n '{vcm}+h*1' 203.1n '{vcm}+h*7' 223n '{vcm}+h*7' 223.1n '{vcm}+h*9'
++ 243n '{vcm}+h*9' 243.1n '{vcm}+h*15' 263n '{vcm}+h*15' 263.1n '{vcm}+h*17' 283n '{vcm}+h*17'
++ 283.1n '{vcm}+h*23' 303n '{vcm}+h*23' 303.1n '{vcm}+h*25' 323n '{vcm}+h*25' 323.1n '{vcm}+h*31')
+Vinn vinn_src 0 pwl( 0 '{vcm}-h*(-31)' 43n '{vcm}-h*(-31)' 43.1n '{vcm}-h*(-25)' 63n '{vcm}-h*(-25)'
++ 63.1n '{vcm}-h*(-23)' 83n '{vcm}-h*(-23)' 83.1n '{vcm}-h*(-17)' 103n '{vcm}-h*(-17)'
++ 103.1n '{vcm}-h*(-15)' 123n '{vcm}-h*(-15)' 123.1n '{vcm}-h*(-9)' 143n '{vcm}-h*(-9)'
++ 143.1n '{vcm}-h*(-7)' 163n '{vcm}-h*(-7)' 163.1n '{vcm}-h*(-1)' 183n '{vcm}-h*(-1)'
++ 183.1n '{vcm}-h*1' 203n '{vcm}-h*1' 203.1n '{vcm}-h*7' 223n '{vcm}-h*7' 223.1n '{vcm}-h*9'
++ 243n '{vcm}-h*9' 243.1n '{vcm}-h*15' 263n '{vcm}-h*15' 263.1n '{vcm}-h*17' 283n '{vcm}-h*17'
++ 283.1n '{vcm}-h*23' 303n '{vcm}-h*23' 303.1n '{vcm}-h*25' 323n '{vcm}-h*25' 323.1n '{vcm}-h*31')
 Rinp vinp_src vinp 200
 Rinn vinn_src vinn 200
+
+* coarse flash input at the centre of each segment, through 200 Ohm
+Vcinp cinp_src 0 pwl( 0 '{vcm}+h*(-28)' 63n '{vcm}+h*(-28)' 63.1n '{vcm}+h*(-20)'
++ 103n '{vcm}+h*(-20)' 103.1n '{vcm}+h*(-12)' 143n '{vcm}+h*(-12)' 143.1n '{vcm}+h*(-4)'
++ 183n '{vcm}+h*(-4)' 183.1n '{vcm}+h*4' 223n '{vcm}+h*4' 223.1n '{vcm}+h*12' 263n '{vcm}+h*12'
++ 263.1n '{vcm}+h*20' 303n '{vcm}+h*20' 303.1n '{vcm}+h*28')
+Vcinn cinn_src 0 pwl( 0 '{vcm}-h*(-28)' 63n '{vcm}-h*(-28)' 63.1n '{vcm}-h*(-20)'
++ 103n '{vcm}-h*(-20)' 103.1n '{vcm}-h*(-12)' 143n '{vcm}-h*(-12)' 143.1n '{vcm}-h*(-4)'
++ 183n '{vcm}-h*(-4)' 183.1n '{vcm}-h*4' 223n '{vcm}-h*4' 223.1n '{vcm}-h*12' 263n '{vcm}-h*12'
++ 263.1n '{vcm}-h*20' 303n '{vcm}-h*20' 303.1n '{vcm}-h*28')
+Rcinp cinp_src coarse_inp 200
+Rcinn cinn_src coarse_inn 200
 
 * clock: 0.1 ns edges through an inverter-sized driver, own supply
 Vdrv vdrv 0 {vdd}
@@ -25,7 +57,7 @@ XD1p clk_m clk_src vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 
 XD2n clk clk_m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2p clk clk_m vdrv vdrv sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xcore vinp vinn vinp vinn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
+Xcore vinp vinn coarse_inp coarse_inn vrefp vrefn clk coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 lclk vdd 0 coulisse_core
 
 * gate load of the logic inputs on lclk, as in the top level
@@ -33,77 +65,116 @@ Cl_lclk lclk 0 5f
 
 .csparam vdd_v = 'vdd'
 .option klu
-.save v(xcore.outp) v(xcore.outn) v(xcore.dacp) v(xcore.dacn) v(xcore.fclk)
+.save v(xcore.outp) v(xcore.outn) v(xcore.fclk)
 + v(xcore.sel0) v(xcore.sel1) v(xcore.sel2) v(xcore.sel3) v(xcore.sel4) v(xcore.sel5) v(xcore.sel6) v(xcore.sel7)
++ v(xcore.tap4) v(xcore.tap12) v(xcore.tap20) v(xcore.tap28) v(xcore.tap36) v(xcore.tap44) v(xcore.tap52) v(xcore.tap60)
+* A 0.5 ns maximum step; the comparators' own edges still set the step where they switch.
+.tran 0.05n 343n 0 0.5n
 
 .control
 set num_threads=1
 option noinit
-tran 0.05n 63n 0 0.5n
+run
 let half = vdd_v/2
 let lsb = 1/64
+let warm = 1
 let usable = 1
-let vo = vector(2)*0
-let tau = vector(2)*0
-let settle = vector(2)*0
-let dac_diff = v(xcore.dacp) - v(xcore.dacn)
+let level = vector(8)*0
+let vo = vector(16)*0
 
-let m = 1
-while m < 3
+* DAC level of each coarse code at rest, tap 8C + 4 against tap 60 - 8C
+let code = 0
+while code < 8
+  let tap_p = 8*code + 4
+  let tap_n = 60 - 8*code
+  let level[code] = (v(xcore.tap$&tap_p)[0] - v(xcore.tap$&tap_n)[0])/lsb
+  let code = code + 1
+end
+
+let k = 0
+while k < 16
+  let m = warm + k
+  let code = floor(k/2)
   let tclk = 10e-9 + 20e-9*m
-  let n = m - 1
+  let tlate = tclk + 15e-9
 
-  * fine decision instant and DAC select of this conversion
+  * fine decision instant of this conversion
+  * Each reading starts from an impossible value, because a failed meas keeps the old one.
+  let tfine = -1
   meas tran tfine when v(xcore.fclk)=$&half rise=1 td=$&tclk
-  meas tran tsel when v(xcore.sel4)=$&half rise=1 td=$&tclk
+  if tfine lt tclk
+    let usable = 0
+    let tfine = tclk
+  end
+  if tfine gt tlate
+    let usable = 0
+  end
 
-  * coarse code 4 alone must have selected its tap
+  * level C alone must be selected there
   let asserted = 0
+  let selected = -1
   foreach c 0 1 2 3 4 5 6 7
-    meas tran level find v(xcore.sel$c) at=$&tfine
-    if level gt half
+    let sel_read = -10
+    meas tran sel_read find v(xcore.sel$c) at=$&tfine
+    if sel_read lt -1
+      let usable = 0
+    end
+    if sel_read gt half
       let asserted = asserted + 1
-      if $c ne 4
-        let usable = 0
-      end
+      let selected = $c
     end
   end
   if asserted ne 1
     let usable = 0
   end
+  if selected ne code
+    let usable = 0
+  end
 
-  * residue just before the fine latches fire
+  * residue output just before the fine latches fire
   let tread = tfine - 0.1e-9
+  let outp_read = -10
+  let outn_read = -10
   meas tran outp_read find v(xcore.outp) at=$&tread
   meas tran outn_read find v(xcore.outn) at=$&tread
-  let vo[n] = outp_read - outn_read
+  if outp_read lt -1
+    let usable = 0
+  end
+  if outn_read lt -1
+    let usable = 0
+  end
+  let vo[k] = outp_read - outn_read
 
-  * DAC node step from the select edge to the fine decision, time constant from two levels
-  meas tran dac_start find dac_diff at=$&tsel
-  meas tran dac_final find dac_diff at=$&tfine
-  let level_one = dac_start + (1 - exp(-1))*(dac_final - dac_start)
-  let level_three = dac_start + (1 - exp(-3))*(dac_final - dac_start)
-  meas tran t_one when dac_diff=$&level_one cross=1 td=$&tsel
-  meas tran t_three when dac_diff=$&level_three cross=1 td=$&tsel
-  let tau[n] = (t_three - t_one)/2
-  let settle[n] = tfine - tsel
-
-  let vo_mv = 1000*vo[n]
-  let tau_ns = 1e9*tau[n]
-  let settle_ns = 1e9*settle[n]
-  echo "conversion $&m: $&asserted select(s) asserted, residue output $&vo_mv mV, DAC tau $&tau_ns ns, select to fine decision $&settle_ns ns"
-  let m = m + 1
+  let r = 6*(k - 2*code) - 3
+  let vo_mv = 1000*vo[k]
+  echo "conversion $&m: segment $&code, r = $&r LSB, $&asserted select(s) asserted, level $&selected, residue output $&vo_mv mV"
+  let k = k + 1
 end
 
+* gain and offset of each segment, the offset taken at the segment's DAC level
 if usable eq 1
-  let residue_gain = (vo[1] - vo[0])/(6*lsb)
-  let dac_tau_ns = 1e9*mean(tau)
-  let dac_settle_ns = 1e9*mean(settle)
-  echo "residue_gain = $&residue_gain"
-  echo "dac_tau_ns = $&dac_tau_ns"
-  echo "dac_settle_ns = $&dac_settle_ns"
+  let code = 0
+  while code < 8
+    let low = vo[2*code]
+    let high = vo[2*code + 1]
+    let gain = (high - low)/(6*lsb)
+    let centre = 8*code - 28
+    let offset_mv = 1000*((low + high)/2 - gain*(centre - level[code])*lsb)
+    let offset_lsb = offset_mv/(1000*gain*lsb)
+    let dac_level = level[code]
+    echo "segment $&code: residue offset $&offset_lsb LSB at the input"
+    echo "dac_level_lsb_$&code = $&dac_level"
+    echo "residue_gain_$&code = $&gain"
+    echo "residue_offset_mv_$&code = $&offset_mv"
+    let code = code + 1
+  end
 else
-  echo "coarse code other than 4, no residue figures"
+  echo "a conversion missed its fine decision, its select or its reading, no residue figures"
 end
+* print this run's own CPU
+* ngspice expands $name and braces itself, so noglob keeps the braces, each awk field reads
+* "$ 14", and the format takes its spaces from %c.
+set noglob
+shell awk "{print g; printf f, 32, 32, ($ 14 + $ 15)/100; print g}" f=cpu_s%c=%c%.1f /proc/$$/stat
 .endc
 .end
