@@ -13,7 +13,7 @@ Rrn vrn_src vrefn 20
 * Conversion m samples on the clk fall at 10 + 20m ns and carries step n = first_step + m - warmup.
 * A part of the ramp starts with warm-up conversions of the steps before its first one.
 .param lsb = '1/64'
-.param first_step = 0 steps = 128 warmup = 2
+.param first_step = 0 steps = 128 warmup = 1
 .func step(t) 'min(max(floor((t - 3e-9)/20e-9) - warmup + first_step, 0), 127)'
 Bp vinp_src 0 v = '{vcm} + 0.5*lsb*(-32 + (step(time) + 0.5)/2)'
 Bn vinn_src 0 v = '{vcm} - 0.5*lsb*(-32 + (step(time) + 0.5)/2)'

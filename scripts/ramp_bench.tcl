@@ -11,9 +11,10 @@ namespace eval ramp {
     variable steps 128
     variable largest_parts 4
 
-    # The warm-up codes of every run are compared with the same steps converted after a
-    # full history, so the log shows whether two are enough.
-    variable warmup 2
+    # One warm-up conversion a part: at tt with two, the first conversion after the operating
+    # point already gave its step's code. Every run compares its warm-up codes with the same
+    # steps on the ramp and prints how many differ.
+    variable warmup 1
 }
 
 proc ramp::progress {message} {
@@ -135,10 +136,10 @@ proc ramp::start_part {work part first count header netlist corner} {
     set folder [file join $work part$part]
     file mkdir $folder
     set body [deck::body [file join $root benches ramp.sp] $folder]
-    deck::replace_line $body ".param first_step = 0 steps = 128 warmup = 2" \
+    deck::replace_line $body ".param first_step = 0 steps = 128 warmup = 1" \
         ".param first_step = $first steps = $count warmup = $warmup"
     deck::wrapper $folder "Coulisse ramp, part $part at $corner" [list $header $netlist $body]
-    progress "starting part $part, steps $first to [expr {$first + $count - 1}] after $warmup warm-up conversions"
+    progress "starting part $part, steps $first to [expr {$first + $count - 1}] after $warmup warm-up conversion(s)"
     return [deck::start $folder]
 }
 

@@ -1,15 +1,11 @@
 Coulisse residue: gain and offset of each coarse segment at the fine decision, whole analog core
 .include netlist/coulisse_core.spice
-* The coarse flash has input ports of its own, held here at the centre of segment C, so the DAC
-* selects level C while the main input sets the residue r = -3 and then +3 LSB. Conversion 0 is a
-* warm-up at the first point; conversions 1 to 16 take segments 0 to 7 in turn, r = -3 before +3.
-* Sampling instants fall at 10 + 20m ns.
-*
-* The two residues sit at +-3 LSB because a segment spans r = -4..4 when the coarse decision is
-* right, and the secant through +-3 is the nearest two-point line to a least-squares fit of a
-* compressive (cubic) residue curve over that span. Both points also fall on fine thresholds
-* (k = -3 and 3), where the model must place those transitions. The DAC is read at rest at the
-* operating point, so the DAC's settling at the fine decision ends up in each segment's offset.
+* The coarse inputs are held at the centre of segment C, so the DAC selects level C while the
+* main input sets r = -3 and then +3 LSB. Conversion 0 warms up; conversions 1 to 16 take
+* segments 0 to 7 in turn. Conversion m samples at 10 + 20m ns.
+* The secant through r = +-3 is the nearest two-point line to a cubic residue curve over the
+* segment's -4..4, and both points sit on fine thresholds. The DAC levels are read at rest, so
+* whatever the DAC has not settled at the fine decision lands in each segment's offset.
 
 * supplies and references through 20 Ohm
 Vdd vdd 0 {vdd}

@@ -1,20 +1,14 @@
 Coulisse thresholds: the 22 comparator thresholds by bisection
 * Every comparator has its own differential source, so all 22 brackets narrow in one transient
-* a step. Each step starts from the operating point with clk high, lets clk fall at 1 ns and rise
-* at 11 ns, so clock_gen fires the coarse bank and then the fine bank as in conversion, and reads
-* every q at the end. Twelve steps narrow a coarse bracket to 0.004 LSB and a fine one to 0.03 mV.
-* A decision this close to its threshold moves by up to 0.01 LSB with the time step or the
-* tolerances, so more steps would add nothing.
+* a step. In each step clk falls at 1 ns and rises at 11 ns, so clock_gen fires the coarse and
+* then the fine bank as in conversion, and every q is read at the end. Twelve steps narrow a
+* coarse bracket to 0.004 LSB and a fine one to 0.03 mV, about the spread that the time step
+* and tolerances give a decision this close to its threshold.
 *
-* The comparators, ladder_dac, sampler, clock_gen and bias are the converter's cells, wired and
-* loaded as in coulisse_core, and clock_gen gives cclk and fclk their edges and phases at each
-* corner. The core cannot give one comparator an input of its own, so the sources stand in for it:
-* - a coarse comparator takes the converter input through 200 Ohm and its input wire,
-* - a fine comparator hangs from its own source through R_P, the residue amplifier's pull-up of
-*   two strip units in series and six in parallel. The source stands in for the regulated node top
-*   and the amplifier's signal current, so the comparator sees the amplifier's output resistance.
-* The DAC selects stay open, because the scattered coarse decisions of a bisection would select
-* several taps at once, and the DAC decoder is left out with them.
+* The core gives no comparator an input of its own, so each takes its source through the
+* impedance it sees in the core: a coarse comparator 200 Ohm and the input wire, a fine one R_P,
+* the residue amplifier's two strip units in series and six in parallel. The DAC selects stay
+* open, since the scattered coarse decisions of a bisection would select several taps at once.
 
 .param fine_cm = '(vrefp + vrefn)/2'
 
