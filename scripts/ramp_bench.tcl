@@ -143,12 +143,26 @@ proc ramp::start_part {work part first count header netlist corner} {
     return [deck::start $folder]
 }
 
-# Block runs, then the model on the ramp's steps
+# Copy a parameter file with the model's input noise set to zero
+# The transistor ramp is a transient without noise, so a noisy model would differ from it by
+# chance at the steps near a threshold.
+proc ramp::quiet_parameters {path quiet} {
+    set text [deck::slurp $path]
+    set count [regsub -all -line {^noise_mv = .*$} $text {noise_mv = 0} text]
+    if {$count != 1} {
+        error "$path gives noise_mv $count times, not once"
+    }
+    deck::spill $quiet $text
+    return $quiet
+}
+
+# Block runs, then the model without noise on the ramp's steps
 proc ramp::model_rows {work} {
     variable steps
     set parameters [file join $work parameters.txt]
     progress "block runs for the model parameters"
     block_params::run_child $parameters [file join $work block_params.log]
+    set parameters [quiet_parameters $parameters [file join $work parameters_quiet.txt]]
 
     set inputs [inputs $steps]
     set steps_file [file join $work steps.txt]

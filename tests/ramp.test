@@ -120,6 +120,27 @@ test warmup-3 {a warm-up log reads with repeated steps, and a garbled one fails}
     list $good [catch {ramp::warmup_rows $path}]
 } {{{0 -31.75 1} {0 -31.75 0}} 1}
 
+# The model runs without noise on the ramp
+test quiet-1 {the quiet copy sets noise_mv to zero and keeps every other line} {
+    set quiet [ramp::quiet_parameters [file join $cases model_ideal.params] [file join $folder quiet.params]]
+    set before [split [deck::slurp [file join $cases model_ideal.params]] \n]
+    set after [split [deck::slurp $quiet] \n]
+    set changed {}
+    foreach old $before new $after {
+        if {$old ne $new} {
+            lappend changed $new
+        }
+    }
+    list [llength $before] [llength $after] $changed
+} {59 59 {{noise_mv = 0}}}
+
+test quiet-2 {a parameter file without noise_mv fails} {
+    set path [file join $folder no_noise.params]
+    deck::spill $path "residue_gain_0 = 4\n"
+    list [catch {ramp::quiet_parameters $path [file join $folder quiet.params]} message] \
+        [string match "*gives noise_mv 0 times, not once" $message]
+} {1 1}
+
 # Command line
 test command-1 {without the sign-off settings the bench fails and prints no figure} {
     set saved [array get env SIGNOFF_*]
