@@ -174,6 +174,14 @@ proc spectrum::sine_fit {samples bin} {
             break
         }
     }
+
+    # Refuse a fit that never settled or left its bin
+    if {abs($step) >= 1e-9} {
+        error "the sine fit did not converge in $fit_iterations passes"
+    }
+    if {abs($frequency - 2.0 * $pi * $bin / $count) > $pi / $count} {
+        error "the sine fit moved more than half a bin from bin $bin"
+    }
     return [list $a $b $offset $frequency]
 }
 

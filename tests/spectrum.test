@@ -103,6 +103,14 @@ test mismatch-5 {an offset of one code is the fit's, not a mismatch} {
     spectrum::code_mismatches $offset 31
 } 0
 
+test mismatch-6 {codes that hold no sine of their bin fail the fit} {
+    set codes {}
+    for {set n 0} {$n < 64} {incr n} {
+        lappend codes [expr {$n % 2 ? 40 : 24}]
+    }
+    list [catch {spectrum::code_mismatches $codes 13} message] $message
+} {1 {the sine fit did not converge in 20 passes}}
+
 # Bad input
 foreach {name case arguments} {
     bad-1 sine_garbled.log {}
