@@ -90,15 +90,15 @@ Performance
      - at least 35 dB
    * - SNDR, 24.9 MHz, -0.5 dBFS, 4096 samples (model)
      - model
-     - 37.54 dB
-     - 37.59 dB
-     - 37.67 dB
+     - 37.64 dB
+     - 37.53 dB
+     - 37.72 dB
      - at least 35 dB (36.5 dB stretch)
    * - largest DNL, 4096-sample ramp histogram (model)
      - model
-     - 0.091 LSB
-     - 0.057 LSB
-     - 0.041 LSB
+     - 0.074 LSB
+     - 0.058 LSB
+     - 0.054 LSB
      - within 0.5 LSB (stretch)
    * - missing codes, 128-step ramp (ramp)
      - transistors
@@ -109,9 +109,15 @@ Performance
    * - largest model and transistor code difference on the same ramp (ramp)
      - both
      - 1 LSB
-     - 0 LSB
+     - 1 LSB
      - 1 LSB
      - at most 1 LSB
+   * - ramp steps whose model and transistor codes differ (ramp)
+     - both
+     - 1 of 128
+     - 3 of 128
+     - 12 of 128
+     - at most 4
    * - power, supply and references (sine)
      - transistors
      - 2.52 mW
@@ -235,8 +241,27 @@ comparators, ``doc/failures/residue_amp_load.rst``), above the 1.3 ns of its bud
 figures above include whatever settling is left at the fine decision. The amplifier draws
 0.95 mW at tt (``make amp-settle``).
 
-The model takes these block parameters at each corner (model bench, printed beside its
-figures). The thresholds are found by bisection with each comparator on the real ladder.
+Model
+-----
+
+The model converts each sample with the block parameters of its own corner, which the model
+and ramp benches take by block runs before they run it (``parameters.txt`` in the run folder).
+The 22 thresholds are found by bisection in one deck, with the comparators on the ladder and
+clocked by clock_gen. The residue gain and offset of each coarse segment come from the whole
+core: the coarse inputs hold the segment, the main input sets r = -3 and then +3 LSB, and the
+amplifier output is read just before the fine latches fire. Whatever the DAC has not settled
+at that instant is inside each segment's gain and offset, so the model has no settling term.
+The offset is taken at the segment's DAC level read at rest.
+
+The ramp bench compares the model with the transistors step by step. Its steps sit a quarter
+LSB from the ideal thresholds, so a model that is off by up to 1.25 LSB still agrees within
+1 LSB. The row model_code_mismatches therefore also counts the steps whose codes differ, at
+most 4 of 128. A model with +0.3 LSB of offset in segment 6 differs from an ideal converter at
+8 steps by 1 LSB, which fails that row and passes the 1 LSB row (``tests/ramp.test``). The
+sine bench prints ``code_mismatches`` too, the samples of 64 that differ from an ideal 6-bit
+quantiser of the codes' own four-parameter sine fit.
+
+The parameters below come from the ramp runs at each corner (schematic, ladder extracted).
 
 .. list-table::
    :header-rows: 1
@@ -246,66 +271,100 @@ figures). The thresholds are found by bisection with each comparator on the real
      - slow_cold
      - fast_hot
      - ideal
-   * - residue_gain
-     - 4.073
-     - 3.974
-     - 3.995
-     - 4.00
-   * - dac_tau_ns
-     - 0.373
-     - 0.450
-     - 0.257
-     -
-   * - dac_settle_ns
-     - 9.411
-     - 9.344
-     - 9.360
-     -
    * - noise_mv
      - 0.219
      - 0.187
      - 0.257
      -
    * - coarse_threshold_lsb_1
-     - -23.799
-     - -23.815
-     - -23.775
+     - -23.803
+     - -23.814
+     - -23.658
      - -24
    * - coarse_threshold_lsb_4
-     - -0.010
+     - -0.014
      - -0.002
-     - -0.006
+     - 0.111
      - 0
    * - coarse_threshold_lsb_7
-     - 23.783
-     - 23.815
-     - 23.760
+     - 23.791
+     - 23.814
+     - 23.877
      - 24
    * - fine_threshold_mv_0
-     - -433.334
-     - -434.067
-     - -435.410
+     - -432.877
+     - -434.189
+     - -435.532
      - -437.5
    * - fine_threshold_mv_7
-     - 0.381
+     - -0.168
      - 0.015
-     - -2.182
+     - 1.816
      - 0
    * - fine_threshold_mv_14
-     - 434.097
-     - 434.097
-     - 431.168
+     - 432.877
+     - 434.189
+     - 435.532
      - 437.5
    * - dac_level_lsb_0
      - -27.757
      - -27.782
-     - -27.729
+     - -27.722
      - -28
    * - dac_level_lsb_7
      - 27.757
      - 27.782
-     - 27.729
+     - 27.722
      - 28
+   * - residue_gain_0
+     - 4.0677
+     - 3.9632
+     - 3.9855
+     - 4.00
+   * - residue_gain_3
+     - 4.0736
+     - 3.9650
+     - 4.0104
+     - 4.00
+   * - residue_gain_4
+     - 4.0730
+     - 3.9650
+     - 4.0112
+     - 4.00
+   * - residue_gain_7
+     - 4.0667
+     - 3.9633
+     - 4.0025
+     - 4.00
+   * - residue_offset_mv_0
+     - -1.681
+     - 1.751
+     - -2.529
+     - 0
+   * - residue_offset_mv_3
+     - -0.360
+     - 0.586
+     - -0.276
+     - 0
+   * - residue_offset_mv_4
+     - 0.367
+     - 0.052
+     - 0.336
+     - 0
+   * - residue_offset_mv_7
+     - 2.038
+     - -0.845
+     - 2.885
+     - 0
+
+At slow_cold the transistors give one code more than the model at three steps of segment 7
+(24.75, 25.75 and 27.75 LSB), which lie 0.04 to 0.045 LSB below the model's thresholds there,
+so the transistors' offset in that segment is at least that much above the measured one. At tt
+the one differing step (-26.75 LSB) lies 0.003 LSB from the model's threshold. The transistors
+gave code 4 there in this run and code 5 in an earlier run with two warm-up conversions, so a
+step this close to a threshold can move with the time grid.
+At fast_hot 12 steps differ, which misses the row: the transistors give one code more at every
+.75 step of segment 6 and at four steps of segment 1 (``doc/failures/model_segment_offset_fast_hot.rst``).
 
 The plots show the model at tt (``make plots``, from the tt runs of the CI run):
 ``doc/model_spectrum.png``, ``doc/model_dnl_inl.png`` and ``doc/ramp_model.png`` (each

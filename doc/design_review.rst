@@ -277,18 +277,27 @@ the benches, the model and the CPU budget are still open.
    * - R24
      - The model has no per-segment residue offset.
      - costs agreement margin
-     - None yet.
-     - Open.
+     - The residue block run takes the gain and offset of each of the 8 coarse segments on the
+       whole core, from its DAC level and two residues (r = -3 and +3 LSB) read at the fine
+       decision, and the model applies them per segment.
+     - ramp, code_mismatches: 1 of 128 steps at tt, 3 at slow_cold and 12 at fast_hot, where
+       the transistors give one code more at every .75 step of segment 6 and at four steps of
+       segment 1 (``doc/failures/model_segment_offset_fast_hot.rst``). Open at fast_hot.
    * - R25
      - The model's DAC-settling term cannot act.
      - misleads
-     - None yet.
-     - Open.
+     - dac_tau_ns and dac_settle_ns are gone. What the DAC has not settled at the fine decision
+       is inside each segment's measured gain and offset.
+     - model bench and its parameter file. Met.
    * - R26
      - The agreement row cannot fail an ideal quantiser.
      - hides a model failure
-     - None yet.
-     - Open.
+     - Row model_code_mismatches, at most 4 of the 128 ramp steps whose model and transistor
+       codes differ, at every corner. The ramp runs the model without noise, since the
+       transistor transient has none.
+     - ``tests/ramp.test`` agree-5: +0.3 LSB in segment 6 of the model gives 8 mismatches of
+       1 LSB against an ideal converter, which fails the row and passes agreement. The row is met
+       at tt and slow_cold and missed at fast_hot (R24).
    * - R27
      - The degeneration fault lengthened one of three branches and failed nothing.
      - faults check fails
@@ -328,8 +337,10 @@ the benches, the model and the CPU budget are still open.
    * - R33
      - The CPU budget would not close at 20 s a conversion.
      - costs margin
-     - None yet.
-     - Open.
+     - The ramp's parts follow ``nproc``, one core left for its block runs and at most four
+       parts, with one warm-up conversion a part; on one core the block runs wait for the part.
+       The ramp and model benches and every deck they run print ``cpu_s``.
+     - ramp at tt on 2 cores, one part: 599.2 s of CPU for the part, 170.0 s for the block runs, cpu_s 769.3. The CPU of a whole clean-clone run is not measured again. Open.
    * - R34
      - Bisection over too narrow a window gives a false offset.
      - can void fine_offset
@@ -342,7 +353,8 @@ Corner status
 The whole sign-off configuration was run on a clean clone through ``.ci/run``
 (``doc/results/ci.txt``, run 6), schematic throughout except ladder_dac, which is extracted
 from its layout with C only. Model rows come from the real-number model with block parameters
-from the same corner.
+from the same corner. The ramp and model rows were run again with ``signoff sim`` after the
+model took a gain and offset for each coarse segment; the model row at tt is from that run too.
 
 .. list-table::
    :header-rows: 1
@@ -379,18 +391,23 @@ from the same corner.
      - 0
    * - agreement (ramp, model against transistors), LSB
      - 1
-     - 0
+     - 1
      - 1
      - at most 1
+   * - model_code_mismatches (ramp), steps of 128
+     - 1
+     - 3
+     - 12
+     - at most 4
    * - sndr (model), dB
-     - 37.54
-     - 37.59
-     - 37.67
+     - 37.64
+     - 37.53
+     - 37.72
      - at least 35 (36.5 stretch)
    * - dnl_stretch (model), LSB
-     - 0.091
-     - 0.057
-     - 0.041
+     - 0.074
+     - 0.058
+     - 0.054
      - at most 0.5 (stretch)
    * - residue_gain_low and residue_gain_high (gain), lowest to highest
      - 4.020 to 4.070
@@ -402,10 +419,10 @@ from the same corner.
      - 3.927 to 4.001
      - 3.885 to 3.955
      - 3.88 to 4.12
-   * - residue_gain at the fine decision (model bench, whole core)
-     - 4.073
-     - 3.974
-     - 3.995
+   * - residue gain of the 8 coarse segments at the fine decision (block run, whole core)
+     - 4.064 to 4.074
+     - 3.956 to 3.965
+     - 3.985 to 4.011
      - 4.00 within 3 %
    * - dac_settling (ladder, extracted), LSB
      - 0.037

@@ -30,16 +30,19 @@ The figures below come from the clean-clone runs of `.ci/run` recorded in
 bench behind each figure is named in the second column. Transistor figures come from the
 xschem schematics with junction areas and estimated wire loads, and from ladder_dac's layout,
 extracted with C only (marked extracted). Model figures come from the real-number model in
-`model/`, with its parameters taken by block runs at the same corner inside the bench.
+`model/`, with its parameters taken by block runs at the same corner inside the bench. The
+model and ramp rows come from later runs of `signoff sim signoff/coulisse.toml model` and
+`... ramp` at each corner, made after the model took a gain and offset for each coarse segment.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | SNDR, 64 samples at 24.2 MHz, -0.5 dBFS, transistors | sine | 37.13 dB | 36.88 dB | 37.24 dB | at least 35 dB |
 | SNDR at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V, transistors | sine | | 36.81 dB | 37.06 dB | at least 35 dB |
-| SNDR, 4096 samples at 24.9 MHz, -0.5 dBFS, model | model | 37.54 dB | 37.59 dB | 37.67 dB | at least 35 dB (36.5 dB stretch) |
-| largest DNL from a 4096-sample ramp, model | model | 0.091 LSB | 0.057 LSB | 0.041 LSB | within 0.5 LSB (stretch) |
+| SNDR, 4096 samples at 24.9 MHz, -0.5 dBFS, model | model | 37.64 dB | 37.53 dB | 37.72 dB | at least 35 dB (36.5 dB stretch) |
+| largest DNL from a 4096-sample ramp, model | model | 0.074 LSB | 0.058 LSB | 0.054 LSB | within 0.5 LSB (stretch) |
 | missing codes on the 128-step ramp, transistors | ramp | 0 | 0 | 0 | 0 |
-| largest model against transistor code difference, same ramp | ramp | 1 LSB | 0 LSB | 1 LSB | at most 1 LSB |
+| largest model against transistor code difference, same ramp | ramp | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| ramp steps whose model and transistor codes differ | ramp | 1 of 128 | 3 of 128 | 12 of 128 | at most 4 |
 | power from supply and references | sine | 2.52 mW | | 4.55 mW | at most 3 mW at tt |
 | overall residue gain over r = -7.5..7.5 at the fine decision | gain | 4.020 to 4.070 | 3.897 to 3.982 | 3.947 to 4.001 | 3.88 to 4.12 |
 | the same at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V | gain | | 3.927 to 4.001 | 3.885 to 3.955 | 3.88 to 4.12 |
@@ -57,15 +60,18 @@ extracted with C only (marked extracted). Model figures come from the real-numbe
 | output stage setup and hold slack, slow and fast, 5 % derate | flow | 3.062 ns, 0.288 ns | | | at least 0 |
 | output stage routing violations | flow | 0 | | | 0 |
 
-Every row of `signoff/coulisse.toml` is met at every corner and crossing it names. The sign-off
+Every row of `signoff/coulisse.toml` that those runs held is met at every corner and crossing
+it names. The row model_code_mismatches, added since, is met at tt and slow_cold and missed at
+fast_hot, where it stands in `signoff/pending`
+(`doc/failures/model_segment_offset_fast_hot.rst`). The sign-off
 run does not print the power at slow_cold, since the power row holds at tt alone. The residue
 amplifier's gain is a ratio of strip resistors and the constant-gm pair: its outputs are pulled
 up to a regulated node and no current source sits on them (`doc/failures/residue_amp_load.rst`,
-`doc/residue_gain.png`). It draws 0.95 mW at tt (`make amp-settle`). Two of the project's own
+`doc/residue_gain.png`). It draws 0.95 mW at tt (`make amp-settle`). Two other project items
 items stay open in `signoff/pending`: the amplifier's time constant is 1.93 ns at slow_cold
 against its 1.3 ns budget, and at the two passive crossings of `make crossings` the residue
 gain leaves its window (4.137 with ff devices and R and C high, 3.837 with ss devices and R
-and C low), where no row holds it. Both configurations give SIGNOFF PASS. `doc/datasheet.rst` is the datasheet,
+and C low), where no row holds it. Both configurations gave SIGNOFF PASS in those runs. `doc/datasheet.rst` is the datasheet,
 `doc/design_review.rst` has the review findings and the corner table, and `doc/failures/` the
 design failures met so far.
 
@@ -105,8 +111,11 @@ make targets whose results are committed under `doc/results/`, failures included
 
 One conversion of the whole converter, with the output stage co-simulated, takes about 7 s of
 CPU on a quiet machine. The sine bench (68 conversions) is the longest single run of CI. The
-ramp bench splits its 132 conversions into four ngspice runs side by side, each converting the
-four steps before its first so that every step has the same history as in one run. The last
+ramp bench splits its 128 steps into as many ngspice runs side by side as `nproc` allows with
+one core left for its block runs, at most four. Each part first converts the step before its
+own first one, and the bench prints how many of these warm-up codes differ from the same step
+converted on the ramp. On 2 cores the ramp runs as one part (599.2 s of CPU at tt) beside
+its block runs (170.0 s), and the bench prints its total as `cpu_s`. The last
 clean-clone run of `.ci/run` took 45 minutes of wall and 248 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 7), against the
 30 minutes of wall and 180 CPU-minutes the project aims at.
 
