@@ -68,7 +68,7 @@ run does not print the power at slow_cold, since the power row holds at tt alone
 amplifier's gain is a ratio of strip resistors and the constant-gm pair: its outputs are pulled
 up to a regulated node and no current source sits on them (`doc/failures/residue_amp_load.rst`,
 `doc/residue_gain.png`). It draws 0.95 mW at tt (`make amp-settle`). Two other project items
-items stay open in `signoff/pending`: the amplifier's time constant is 1.93 ns at slow_cold
+stay open in `signoff/pending`: the amplifier's time constant is 1.93 ns at slow_cold
 against its 1.3 ns budget, and at the two passive crossings of `make crossings` the residue
 gain leaves its window (4.137 with ff devices and R and C high, 3.837 with ss devices and R
 and C low), where no row holds it. Both configurations gave SIGNOFF PASS in those runs. `doc/datasheet.rst` is the datasheet,
