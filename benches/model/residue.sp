@@ -167,10 +167,7 @@ if usable eq 1
 else
   echo "a conversion missed its fine decision, its select or its reading, no residue figures"
 end
-* print this run's own CPU
-* ngspice expands $name and braces itself, so noglob keeps the braces, each awk field reads
-* "$ 14", and the format takes its spaces from %c.
-set noglob
-shell awk "{print g; printf f, 32, 32, ($ 14 + $ 15)/100; print g}" f=cpu_s%c=%c%.1f /proc/$$/stat
+* report the run's CPU
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -325,10 +325,7 @@ if clocks_fired eq 1
 else
   echo "clock_gen missed a bank in some step, no thresholds"
 end
-* print this run's own CPU
-* ngspice expands $name and braces itself, so noglob keeps the braces, each awk field reads
-* "$ 14", and the format takes its spaces from %c.
-set noglob
-shell awk "{print g; printf f, 32, 32, ($ 14 + $ 15)/100; print g}" f=cpu_s%c=%c%.1f /proc/$$/stat
+* report the run's CPU
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end
