@@ -11,13 +11,13 @@ proc cpu_table::is_report {path} {
     return [string match "signoff *" $first]
 }
 
-# Find every bench's run.log below a folder
-# A command bench's log counts the runs it starts, so the walk stops at the first run.log,
+# Find every bench's log below a folder: run.log of a deck, command.log of a command
+# A command bench's log counts the runs it starts, so the walk stops at the first log,
 # unless that is the report of a fault run, whose benches lie below it.
 proc cpu_table::logs {folder} {
-    set found [glob -nocomplain -directory $folder -types f run.log]
+    set found [glob -nocomplain -directory $folder -types f run.log command.log]
     if {[llength $found] > 0 && ![is_report [lindex $found 0]]} {
-        return $found
+        return [lrange $found 0 0]
     }
     set found {}
     foreach sub [glob -nocomplain -directory $folder -types d *] {

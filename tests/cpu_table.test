@@ -30,11 +30,11 @@ test known-2 {two cpu_s lines of one run add up} {
 
 test known-3 {the whole run is every bench together} {
     table_of cpu_run
-} {0 18.0}
+} {0 19.0}
 
 test known-4 {two run folders add up} {
     table_of cpu_run cpu_run
-} {0 36.0}
+} {0 38.0}
 
 test known-5 {a command's own runs below it are counted once, in its log} {
     row_of cpu_run spec/ramp
@@ -43,6 +43,10 @@ test known-5 {a command's own runs below it are counted once, in its log} {
 test faults-1 {a fault run's benches count below its report, and a fault with none adds nothing} {
     list [table_of cpu_faults] [row_of cpu_faults faults/bias_dead/run/spec/bias]
 } {{0 2.0} {1 1.5}}
+
+test known-6 {a command bench's command.log is read, and its relayed block line is not} {
+    row_of cpu_run spec/model
+} {1 1.0}
 
 # Missing or garbled input must fail
 test bad-1 {a run without a cpu_s line} {
