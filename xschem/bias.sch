@@ -163,3 +163,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 960 0 0 {name=C1 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 260 930 0 0 {name=l116 lab=vcma}
 C {lab_pin.sym} 260 990 0 0 {name=l117 lab=vss}
 T {decoupling for the top-plate reset} 300 1000 0 0 0.15 0.15 {}
+T {Tail bias decoupling} -20 1080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1130 0 0 {name=l118 lab=nbias}
+C {lab_pin.sym} 0 1190 0 0 {name=l119 lab=vss}
+T {four units, 7.2 pF: the sampler's reset step lifted nbias 1.2 mV through the amplifier's tails and moved every preamplifier tail} 40 1200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1160 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 1130 0 0 {name=l120 lab=nbias}
+C {lab_pin.sym} 260 1190 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1160 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1130 0 0 {name=l122 lab=nbias}
+C {lab_pin.sym} 520 1190 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1160 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 1130 0 0 {name=l124 lab=nbias}
+C {lab_pin.sym} 780 1190 0 0 {name=l125 lab=vss}
+T {kept at 1.8 pF: more here raised the held common mode and took the gain at ff, 125 C, 1.62 V below 3.88} 300 1030 0 0 0.15 0.15 {}
