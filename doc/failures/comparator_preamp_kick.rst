@@ -102,3 +102,103 @@ taps. That path was not isolated further. The comparators' own share is small: w
 runs, seven taps read) the worst tap at a decision was 1.45, 1.38 and 1.08 mV, so more gate on
 the taps lowers it rather than raises it. The dummy devices on the preamplifier outputs that
 were planned against the latch reset would not act on this path, and were not tried.
+
+Reset step on the bias lines
+----------------------------
+
+The path was isolated with scratch copies of the fast_hot deck run at ff, 125 C, 1.62 V
+through plain ngspice, ladder_dac extracted. Each copy ran two conversions, where the
+unchanged deck gives 1.22 mV at a decision. The ideal sources below exist only in those
+copies.
+
+===========================================================  =======================
+scratch change                                               taps at a decision
+===========================================================  =======================
+none                                                         1.22 mV
+fine comparators on a fixed copy of the outputs' idle level  0.72 mV (tap20 0.27 mV)
+DAC gate PMOS bodies on vdd in place of their taps           1.39 mV
+residue amplifier tails on a fixed nbias                     0.72 mV
+sampler reset gates to a fixed vcma                          0.73 mV
+both of the last two                                         0.42 mV
+vcma held by 7.2 pF in place of 1.8 pF                       0.88 mV
+reset PMOS bodies on vdd in place of vcma                    1.01 mV
+reset PMOS at W = 16 um in place of 32 um                    0.47 mV
+half-size PMOS dummies on the top plates, gate on rst        0.28 mV
+the same with half-size NMOS dummies, gate on rst_b          0.19 mV
+===========================================================  =======================
+
+The DAC nodes are not the path. The fine comparators are, through the amplifier outputs.
+When the reset gates open at ff, 125 C, 1.62 V, the PMOS channel charge lifts the top plates
+by 52 mV in common mode and vcma by 57 mV, since vcma carried only 1.8 pF for both gates.
+The amplifier's source nodes follow by 45 mV. The charge for their capacitance is drawn
+through the input pair from the outputs, and the overlap of the tail devices lifts nbias by
+1.2 mV, which raises every tail current on the line. The outputs fall 6 mV in common mode by
+the coarse decision. In each fine preamplifier an output and a tap share a tail, so the tail
+follows the output down and the tap device draws charge from its tap. The ladder answers
+with a time constant near 1 ns, so every tap reads low at the coarse decision, most at
+mid-ladder.
+
+The dummies cancel the step where it arises, but each dummy's channel stays on through the
+hold phase and adds about 50 fF to its top plate. The gain rows leave 0.4 % below the lowest
+gain at slow_cold and 0.15 % at ff, 125 C, 1.62 V, so the dummies were not kept. A narrower
+reset PMOS lowers the charge but sets the held input's lag at slow_cold
+(``sampler_reset_lag.rst``) and raises alpha, so it was not kept either.
+
+The first fix held vcma with four 30 x 30 um MIM units (7.2 pF) and nbias with two (3.6 pF).
+The kick bench gave 0.454, 0.323 and 0.617 mV at tt, slow_cold and fast_hot, 0.496 mV at
+ss, -40 C, 1.98 V and 0.678 mV at ff, 125 C, 1.62 V. vcma then sagged less over the
+conversions, the top plates were held about 15 mV higher in common mode, and the gain bench
+gave 3.872 at ff, 125 C, 1.62 V against 3.88 (3.886 before), 3.924 at fast_hot (3.947) and
+3.892 at slow_cold (3.896). vcma was therefore left at 1.8 pF. Two vcma units with two nbias
+units gave 3.876 in a scratch run of the gain bench, so the gain at that point moves with any
+change to vcma.
+
+Fix: four 30 x 30 um MIM units (7.2 pF) from nbias to vss in the bias cell. nbias then
+rises 0.25 mV at the first coarse decision of a scratch run at ff, 125 C, 1.62 V in place of
+1.2 mV, the outputs fall 4.6 mV in common mode in place of 6.2 mV, and tap20 reads 0.83 mV
+low in place of 1.21 mV. Every tap is within 0.15 mV of idle at the fine decisions. The
+top-plate step itself is unchanged.
+
+``signoff sim -j 2 signoff/coulisse.toml kick --corner C`` (schematic, ladder_dac extracted)
+gave the following.
+
+===========================  ===================  =================  =========  =========
+point                        taps at a decision   fine latches fire  kick_mv    before
+===========================  ===================  =================  =========  =========
+tt                           0.257 mV             0.453 mV           0.453 mV   0.481 mV
+slow_cold                    0.323 mV             0.165 mV           0.323 mV   0.228 mV
+fast_hot                     0.649 mV             0.613 mV           0.649 mV   1.165 mV
+ss, -40 C, 1.98 V            0.419 mV             0.319 mV           0.419 mV   0.425 mV
+ff, 125 C, 1.62 V            0.887 mV             0.640 mV           0.887 mV   1.483 mV
+===========================  ===================  =================  =========  =========
+
+The row is met at every corner and both crossings, with 0.11 mV to spare at ff, 125 C,
+1.62 V. The fine latches' own firing is now the larger term at tt.
+
+At slow_cold the top plates step by only 2 mV, and the taps already sit up to 0.6 mV above
+idle just before each sampling instant. The nbias kick used to pull them down by about
+0.3 mV before the coarse decision, and it now pulls them down by 0.15 mV, so the worst
+departure there (tap20 at the second conversion) rose from 0.228 to 0.321 mV in a scratch
+run of the same deck.
+
+Without the nbias kick the amplifier's tails carry slightly less current at the fine
+decision, so the gain bench reads a little lower.
+
+===========================  ===============  ===============
+point                        gain             before
+===========================  ===============  ===============
+slow_cold                    3.890 to 3.979   3.896 to 3.981
+fast_hot                     3.941 to 3.998   3.947 to 4.001
+ss, -40 C, 1.98 V            3.922 to 4.001   3.927 to 4.003
+ff, 125 C, 1.62 V            3.883 to 3.954   3.886 to 3.956
+===========================  ===============  ===============
+
+The lowest gain at ff, 125 C, 1.62 V is 0.003 above its 3.88 limit.
+
+``signoff sim -j 2 signoff/coulisse.toml offset --corner tt --samples 10`` gave -0.286 to
++0.303 LSB (sigma 0.098 LSB), where the same command before the change gave -0.226 to +0.123
+LSB (sigma 0.058 LSB). The four added MIM instances each take a mismatch draw, so every seed
+after the bias cell draws differently, and the front-end offsets of the ten seeds differ
+seed by seed between the two runs. With mismatch off, the fine offset of the first seed's
+deck moved from +0.003 to +0.020 LSB (scratch runs). The fine_offset row is judged on 30
+seeds, which were not run here.
