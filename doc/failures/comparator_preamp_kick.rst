@@ -195,7 +195,7 @@ ff, 125 C, 1.62 V            3.883 to 3.954   3.886 to 3.956
 
 The lowest gain at ff, 125 C, 1.62 V is 0.003 above its 3.88 limit.
 
-``signoff sim -j 2 signoff/coulisse.toml offset --corner tt --samples 10`` gave -0.286 to
+``signoff sim -j 2 signoff/coulisse.toml offset --corner tt --samples 10`` put the mean plus or minus three sigma at -0.286 to
 +0.303 LSB (sigma 0.098 LSB), where the same command before the change gave -0.226 to +0.123
 LSB (sigma 0.058 LSB). The four added MIM instances each take a mismatch draw, so every seed
 after the bias cell draws differently, and the front-end offsets of the ten seeds differ
