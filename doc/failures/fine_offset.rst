@@ -57,3 +57,20 @@ were not enlarged. Larger pairs would add to the 415 fF of comparator gate on ea
 output that already keeps the amplifier from settling in its budget
 (``residue_amp_load.rst``), and their gate capacitance carries the amplifier's common-mode
 step into the ladder (``comparator_preamp_kick.rst``).
+
+Offset after the nbias hold
+---------------------------
+
+The kick fix put four 30 x 30 um MIM units on nbias inside the bias cell
+(``doc/failures/comparator_preamp_kick.rst``). The bias cell comes first in coulisse_core, and
+each added capacitor takes mismatch draws of its own, so from then on every device of the core
+draws differently under the same seed. ``signoff sim signoff/coulisse.toml offset --corner tt``
+(30 seeds, schematic, ladder_dac extracted) then gave a mean of -0.010 LSB and a sigma of
+0.097 LSB (6.1 mV at f12's pins), so mean plus or minus three sigma spans -0.301 to +0.281 LSB
+and the row is missed. One seed trips at -0.303 LSB with its bisection converging normally
+(x = 7.96 to 7.97 LSB, f12's input -18.9 mV at the trip); without it the sigma would be about
+0.08 LSB. The two 30-seed runs, 0.064 and 0.097 LSB, differ by more than 30 samples usually
+allow, so part of the change may be real; it was not isolated. Not fixed: wider input pairs
+would lower the cell's share, but they add to the amplifier's output load, and the gain rows
+keep only 0.003 (ff, 125 C, 1.62 V) to 0.010 (slow_cold) of margin. The row stays on the
+open list with these figures.
