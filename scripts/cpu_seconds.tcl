@@ -77,7 +77,8 @@ proc cpu_seconds::main {arguments} {
             default { error "unknown option $option" }
         }
     }
-    puts [format "cpu_s = %.1f" [ancestor_seconds $proc_root $pid $name $ticks_per_second]]
+    # Start on a line of its own, since ngspice may still hold part of a line in its buffer
+    puts [format "\ncpu_s = %.1f" [ancestor_seconds $proc_root $pid $name $ticks_per_second]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "cpu_seconds.tcl"} {
