@@ -74,8 +74,8 @@ Findings
      - Tail current from nbias alone. The CMFB acts through PMOS sources on the load nodes;
        the loads run to a floating midpoint, so the PMOS devices carry all the common-mode
        current.
-     - ``make amp-settle`` prints the gain at the fine decision instant at each corner
-       (``doc/results/amp_settle.txt``), and the noise bench the hold gain. The model bench's
+     - The gain bench prints the overall gain at the fine decision instant at each corner and
+       crossing, and the noise bench the hold gain. The model bench's
        residue run takes the overall gain at the fine decision from the whole core at each
        corner (residue_gain): see `Corner status`_.
    * - R8
@@ -90,7 +90,7 @@ Findings
      - R_S, R_L and R_B are all res_high_po_1p41 units of L = 5.3 um. C_S is 15.8 um square.
        R_L is 2.5 units a side and the degeneration two units in parallel with a series pair
        of two, for a hold gain alpha x A of 4.00 at tt.
-     - noise bench (alpha and hold gain), ``make amp-settle`` and the model bench's
+     - noise bench (alpha and hold gain), the gain bench and the model bench's
        residue_gain: see `Corner status`_.
        C_P/C_S stays above the 0.08 target: open.
    * - R10
@@ -175,7 +175,7 @@ Findings
      - costs the power or settling row
      - Fine decision 1 ns after clk rises, amplifier current from a 12.5 x tail, loads of
        2.5 units to a floating midpoint.
-     - power (sine at tt) and ``make amp-settle``: see `Corner status`_.
+     - power (sine at tt) and the amplifier's own power (cmfb bench): see `Corner status`_.
    * - R15
      - The chain of DAC, amplifier and preamplifier misses 1 % settling at slow_cold.
      - costs margin
@@ -183,7 +183,7 @@ Findings
        slow_cold (1.47 ns after clk rising in ``make clock-timing`` on the earlier cells) and
        buys settling time there. Tracking lasted 5.78 ns at slow_cold on those cells (at least
        5.5 ns); on the present cells only tt was run (7.11 ns).
-     - ``make amp-settle`` and ``make clock-timing`` at slow_cold; sine at slow_cold.
+     - gain bench and ``make clock-timing`` at slow_cold; sine at slow_cold.
    * - R16
      - Kick through an uncascoded preamplifier is divided by C_out/Cgd, not by the gain.
      - fails the 1 mV kick budget
@@ -210,10 +210,11 @@ Findings after the corners were closed
 --------------------------------------
 
 A third review read the netlists, benches, model and CI once the three corners were met, and
-worked the residue amplifier at its operating point. R17 to R34 are its findings. The gain
-figures below come from ``signoff sim signoff/coulisse.toml gain`` at each corner (schematic,
-ladder_dac extracted), which also runs the crossings of each row. The findings that belong to
-the benches, the model and the CPU budget are still open.
+worked the residue amplifier at its operating point. R17 to R34 are its findings. The figures
+below come from clean-clone run 8 unless a row names another run (schematic, ladder_dac
+extracted). R20 (fine offset), R24 and R26
+(the model at fast_hot), R29 (the ladder's first drawing) and R31 (the amplifier's time
+constant) are still open.
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +232,10 @@ the benches, the model and the CPU budget are still open.
      - Cascoded pair with strip pull-ups to a regulated top node and a CMFB bleed at the
        cascode sources (``doc/failures/residue_amp_load.rst``). No current source sits on an
        output. R_X of the bias cell cut from ten units to eight.
-     - gain bench, lowest to highest overall gain over r = -7.5..7.5: tt 4.020 to 4.070,
-       slow_cold 3.897 to 3.982, fast_hot 3.947 to 4.001, ss, -40 C, 1.98 V 3.927 to 4.001,
-       ff, 125 C, 1.62 V 3.885 to 3.955. Met, with 0.005 of margin at the last point.
+     - gain bench, clean-clone run 8, lowest to highest overall gain over r = -7.5..7.5: tt
+       4.011 to 4.064, slow_cold 3.889 to 3.976, fast_hot 3.941 to 3.998, ss, -40 C, 1.98 V
+       3.918 to 3.994, ff, 125 C, 1.62 V 3.885 to 3.955. Met, with 0.005 of margin at the last
+       point and 0.009 at slow_cold.
    * - R18
      - The CMFB sensed the load taps, and the loop took about 10 ns to restore the output
        common mode at ff, 125 C, 1.62 V.
@@ -241,30 +243,51 @@ the benches, the model and the CPU budget are still open.
      - The triode devices sense outp and outn. The pull-ups now give the common mode a path
        of their own, so a kick on it decays with the differential time constant. The loop
        only holds the DC level.
-     - cmfb bench: phase margin 75.3 deg (tt) and 79.6 deg (slow_cold); output common mode
-       within 4.07 mV of tap32 over r = -8..8 at ss, -40 C, 1.98 V. Met. The 2 ns recovery
-       after the fine latches' reset is not measured as a figure; open.
+     - cmfb bench on the front end as the core holds it, clean-clone run 8: phase margin 84.5,
+       86.5 and 76.0 deg at tt, slow_cold and fast_hot; output common mode within 4.11 mV of
+       tap32 over r = -8..8 at ss, -40 C, 1.98 V. Met. The 2 ns recovery after the fine
+       latches' reset is not measured as a figure; open.
    * - R19
      - The fine latches' reset kicks through the preamplifier cascodes.
      - blocks kick
-     - None in the comparator. The new amplifier's pull-ups restore the output common mode
-       on their own, and the regulated top node holds it.
-     - kick bench, clean-clone run 6: 0.45, 0.31 and 0.96 mV at tt, slow_cold and fast_hot,
-       met; 0.96 mV at ff, 125 C, 1.62 V in ``make crossings``. The dummy devices of
-       the plan are not built; open.
+     - The kick bench on coulisse_core showed that the latch reset was not what missed. When
+       the top-plate reset gates open, their charge lifts the amplifier's source nodes, whose
+       tail overlap lifts nbias, and every fine preamplifier tail then pulls charge off its tap
+       (``doc/failures/comparator_preamp_kick.rst``). Four 30 x 30 um MIM units hold nbias
+       (7.2 pF) in the bias cell. The planned dummy devices on the preamplifier outputs would
+       not act on this path and were not built; dummy switches on the top plates cut the kick
+       more but load them by about 50 fF each, which the gain rows cannot take.
+     - kick bench, clean-clone run 8: 0.43, 0.31 and 0.70 mV at tt, slow_cold and fast_hot,
+       0.44 mV at ss, -40 C, 1.98 V and 0.81 mV at ff, 125 C, 1.62 V (1.165 and 1.483 mV on
+       the same bench before the fix). Met.
    * - R20
      - The offset bench holds fourteen fine comparators in reset and drives PWL clocks.
      - blocks fine_offset
-     - None in the bench yet.
-     - offset bench, 30 seeds, clean-clone run 6: -0.232 to +0.234 LSB with the new
-       amplifier, met. The bench is still not the converter; open.
+     - The offset bench instantiates coulisse_core with clock_gen's phases and the coarse
+       input held at x = 4 LSB, so all fifteen fine comparators fire on the real sampler,
+       amplifier and ladder. The input pairs were left at W = 15 um: the cell's sigma on the
+       first run of this bench, 4.0 mV at f12's pins, was inside the 4.5 mV it is allowed, and
+       wider pairs add to the amplifier's output load.
+     - offset bench, 30 seeds: -0.188 to +0.197 LSB (sigma 0.064 LSB) on the first run,
+       before the nbias hold of R19; clean-clone run 8, with the hold, -0.301 to +0.281 LSB
+       (sigma 0.097 LSB, 6.1 mV at f12's pins), missed. The added capacitors changed every
+       later device's mismatch draw (``doc/failures/fine_offset.rst``). Open.
    * - R21
      - Benches load the blocks differently from the core.
      - hides failures
-     - The gain bench instantiates coulisse_core. The core's coarse flash now has input ports
-       of its own, joined to vinp and vinn in the top level, so a bench can hold the coarse
-       code while it sets the residue. The other benches are unchanged.
-     - Open for kick, offset, cmfb and the amplifier characterisation.
+     - Every bench instantiates coulisse_core or the front end as the core holds it
+       (``benches/hold.spice``: ladder_dac with DAC level 4, sampler, residue_amp and all 22
+       comparators in reset with the core's wire loads). kick and offset run on the core with
+       its clock phases; cmfb, noise and bias on the held front end. The behavioural amplifier
+       decks (``benches/char/amp_settle.sp`` with a behavioural DAC on an ideal 9 kOhm ladder,
+       ``amp_dc.sp`` with a VCVS) are retired: the gain bench gives the gain at the fine
+       decision and the cmfb bench the amplifier's power.
+     - Figures before and after, each on the same design: cmfb phase margin 82.9, 85.1,
+       74.0 deg (run 6) against 83.8, 85.9, 75.3 deg (signoff sim, before the nbias hold);
+       noise 0.219, 0.187, 0.257 mV (run 6) against 0.195, 0.169, 0.225 mV; kick 0.45, 0.31,
+       0.96 mV (run 6) against 0.48, 0.23, 1.17 mV; bias start-up 1.00, 0.35, 1.00 us (run 6)
+       against 0.38, 0.40, 0.36 us; amplifier power 0.95, 0.55, 1.75 mW (last ``amp_settle.txt``)
+       against 0.93, 0.54, 1.67 mW (run 8). Met.
    * - R22
      - Gain at the outer fine thresholds was not checked.
      - hides a failure of convert
@@ -273,17 +296,24 @@ the benches, the model and the CPU budget are still open.
    * - R23
      - The sign-off runs near the CI limit of a 2-core machine.
      - can block landing
-     - None yet. The gain bench and the sine at ff, 125 C, 1.62 V add to it.
-     - CPU of the clean-clone run: ``doc/results/ci.txt``. Open.
+     - Each run prints its own CPU (``scripts/cpu_seconds.tcl``) and ``.ci/run`` ends with
+       the CPU of every bench (``scripts/cpu_table.tcl``) and of the whole run. The cmfb sweep
+       became one transient from a converged operating point, the bias bench runs its 100 us
+       ramp in a coarser transient of its own, co-simulated decks keep ``xtrtol=7``
+       (``doc/failures/xspice_truncation.rst``), and clock_gen and dac_decoder shrank from 376
+       to 252 MOS.
+     - clean-clone run 8: 111.3 CPU-minutes and 19 minutes of wall on 8 cores, with every
+       row of the earlier runs and the new kick and code-mismatch rows (``doc/results/ci.txt``).
+       Met.
    * - R24
      - The model has no per-segment residue offset.
      - costs agreement margin
      - The residue block run takes the gain and offset of each of the 8 coarse segments on the
        whole core, from its DAC level and two residues (r = -3 and +3 LSB) read at the fine
        decision, and the model applies them per segment.
-     - ramp, code_mismatches: 1 of 128 steps at tt, 3 at slow_cold and 12 at fast_hot, where
-       the transistors give one code more at every .75 step of segment 6 and at four steps of
-       segment 1 (``doc/failures/model_segment_offset_fast_hot.rst``). Open at fast_hot.
+     - ramp, code_mismatches in clean-clone run 8: 1 of 128 steps at tt, 0 at slow_cold
+       and 10 at fast_hot, where the transistors give one code more across segment 6 and part
+       of segment 1 (``doc/failures/model_segment_offset_fast_hot.rst``). Open at fast_hot.
    * - R25
      - The model's DAC-settling term cannot act.
      - misleads
@@ -309,7 +339,7 @@ the benches, the model and the CPU budget are still open.
      - The hot, low-supply crossing was never converted.
      - hides a failure of convert
      - Row convert_hot_low_supply, the sine at ff, 125 C, 1.62 V.
-     - sine bench, clean-clone run 6: 37.06 dB at ff, 125 C, 1.62 V. Met.
+     - sine bench, clean-clone run 8: 38.61 dB at ff, 125 C, 1.62 V. Met.
    * - R29
      - The drawn ladder is one 13:1 row with unequal neighbours on dacp and dacn.
      - costs margin
@@ -325,9 +355,9 @@ the benches, the model and the CPU budget are still open.
      - Residue settling misses 1 % with the plan's time constants.
      - blocks settling at slow_cold
      - None yet. The fifteen fine comparators carry about 415 of the 540 fF on each output.
-     - Scratch AC run of the drawn amplifier with the bias cell and its comparator load:
-       1.93 ns at slow_cold, 1.74 ns at tt, 1.60 ns at fast_hot, against 1.3 ns. The gain rows,
-       read at the fine decision, are met with it. Open.
+     - noise bench, the hold gain's -3 dB point (clean-clone run 8): 1.81 ns at slow_cold,
+       1.69 ns at tt, 1.58 ns at fast_hot, against 1.3 ns. The gain rows, read at the fine
+       decision, are met with it. Open.
    * - R32
      - alpha moved with the MIM corner at C_P/C_S = 0.25.
      - costs gain margin
@@ -341,49 +371,46 @@ the benches, the model and the CPU budget are still open.
      - The ramp's parts follow ``nproc``, one core left for its block runs and at most four
        parts, with one warm-up conversion a part; on one core the block runs wait for the part.
        The ramp and model benches and every deck they run print ``cpu_s``.
-     - ramp at tt on 2 cores, one part: 599.2 s of CPU for the part, 170.0 s for the block runs, cpu_s 769.3. The CPU of a whole clean-clone run is not measured again. Open.
+     - whole-converter decks on an idle core: the sine's 68 conversions took 188 to 273
+       CPU-seconds (about 4 s a conversion), and a whole-core deck reaches its first time point
+       in 5 to 8 s, not 90 s. The ramp at tt took 766.6 CPU-seconds with its block runs.
+       Clean-clone run 8: 111.3 CPU-minutes in all. Met.
    * - R34
      - Bisection over too narrow a window gives a false offset.
      - can void fine_offset
-     - None yet.
-     - Open.
-
-Corner status
--------------
-
-The whole sign-off configuration was run on a clean clone through ``.ci/run``
-(``doc/results/ci.txt``, run 6), schematic throughout except ladder_dac, which is extracted
-from its layout with C only. Model rows come from the real-number model with block parameters
-from the same corner. The ramp and model rows were run again with ``signoff sim`` after the
-model took a gain and offset for each coarse segment; the model row at tt is from that run too.
-
-.. list-table::
-   :header-rows: 1
-
+     - Bisection over 8 +- 1.28 LSB in eight conversions of one run per seed, to 0.01 LSB. A
+       seed whose decision never flips prints no figure and fails its run.
+     - offset bench: with the window moved to 11 +- 1.28 LSB, ``signoff sim`` reported the
+       row as not measured and exited 1. Met.
    * - row (bench)
      - tt
      - slow_cold
      - fast_hot
      - limit
    * - convert (sine), dB
-     - 37.13
-     - 36.88
-     - 37.24
+     - 37.94
+     - 36.44
+     - 37.22
      - at least 35
    * - convert_cold_high_supply (sine at ss, -40 C, 1.98 V), dB
-     -
-     - 36.81
-     -
+     - -
+     - 36.89
+     - -
      - at least 35
    * - convert_hot_low_supply (sine at ff, 125 C, 1.62 V), dB
-     -
-     -
-     - 37.06
+     - -
+     - -
+     - 38.61
      - at least 35
+   * - codes of the 64 unlike an ideal quantiser of the sine's fit (sine, printed only)
+     - 4
+     - 9 (6 at 1.98 V)
+     - 4 (2 at 1.62 V)
+     - no row
    * - power (sine), mW
-     - 2.52
-     -
-     - 4.55
+     - 2.47
+     - -
+     - -
      - at most 3 (tt)
    * - missing_codes (ramp)
      - 0
@@ -392,96 +419,118 @@ model took a gain and offset for each coarse segment; the model row at tt is fro
      - 0
    * - agreement (ramp, model against transistors), LSB
      - 1
-     - 1
+     - 0
      - 1
      - at most 1
    * - model_code_mismatches (ramp), steps of 128
      - 1
-     - 3
-     - 12
+     - 0
+     - 10 (open)
      - at most 4
    * - sndr (model), dB
-     - 37.64
-     - 37.53
-     - 37.72
+     - 37.62
+     - 37.52
+     - 37.63
      - at least 35 (36.5 stretch)
    * - dnl_stretch (model), LSB
      - 0.074
      - 0.058
-     - 0.054
+     - 0.106
      - at most 0.5 (stretch)
    * - residue_gain_low and residue_gain_high (gain), lowest to highest
-     - 4.020 to 4.070
-     - 3.897 to 3.982
-     - 3.947 to 4.001
+     - 4.011 to 4.064
+     - 3.889 to 3.976
+     - 3.941 to 3.998
      - 3.88 to 4.12
    * - the same at ss, -40 C, 1.98 V and ff, 125 C, 1.62 V (gain)
-     -
-     - 3.927 to 4.001
+     - -
+     - 3.918 to 3.994
      - 3.885 to 3.955
      - 3.88 to 4.12
-   * - residue gain of the 8 coarse segments at the fine decision (block run, whole core)
-     - 4.064 to 4.074
-     - 3.956 to 3.965
-     - 3.985 to 4.011
+   * - residue gain of the 8 coarse segments at the fine decision (model bench's block run, whole core)
+     - 4.057 to 4.068
+     - 3.942 to 3.966
+     - 3.980 to 4.008
      - 4.00 within 3 %
    * - dac_settling (ladder, extracted), LSB
-     - 0.037
-     - 0.038
      - 0.025
+     - 0.040
+     - 0.029
      - at most 0.25
    * - ladder_midpoint (ladder, extracted), LSB
-     - 0.025
-     - 0.023
-     - 0.006
+     - 0.018
+     - 0.022
+     - 0.015
      - at most 0.25
    * - kick (kick), mV
-     - 0.45
+     - 0.43
      - 0.31
-     - 0.96
+     - 0.70
+     - at most 1
+   * - kick at ss, -40 C, 1.98 V and ff, 125 C, 1.62 V (kick), mV
+     - -
+     - 0.44
+     - 0.81
      - at most 1
    * - noise (noise, estimate), mV rms
-     - 0.219
-     - 0.187
-     - 0.257
+     - 0.195
+     - 0.169
+     - 0.225
      - at most 2
+   * - amplifier time constant (noise, hold gain's -3 dB point), ns
+     - 1.69
+     - 1.81 (open)
+     - 1.58
+     - 1.3 budget
    * - cmfb_stability (cmfb), deg
-     - 82.9
-     - 85.1
-     - 74.0
+     - 84.5
+     - 86.5
+     - 76.0
      - at least 60
-   * - output common mode minus tap32 (cmfb), mV
-     -
-     - 4.12 at 1.98 V
-     -
+   * - output common mode minus tap32, largest over r = -8..8 (cmfb), mV
+     - 9.20
+     - 4.59 (4.11 at 1.98 V)
+     - 11.53
      - at most 5 at ss, -40 C, 1.98 V
+   * - residue amplifier power (cmfb, in hold), mW
+     - 0.93
+     - 0.54
+     - 1.67
+     - no row
+   * - regulator_stability (cmfb), deg
+     - not built (open)
+     - not built
+     - not built
+     - at least 60
    * - bias_startup (bias), us
-     - 1.00
-     - 0.35
-     - 1.00 (0.39 at 1.62 V)
+     - 0.69
+     - 0.71
+     - 0.68 (0.84 at 1.62 V)
      - at most 2
    * - fine_offset (offset, 30 seeds, mean plus or minus three sigma), LSB
-     - -0.232 to +0.234
-     -
-     -
+     - -0.301 to +0.281 (open)
+     - -
+     - -
      - at most 0.25
    * - flow_setup, flow_hold (flow, ss and ff libraries, 5 % derate), ns
      - 3.062, 0.288
-     -
-     -
+     - -
+     - -
      - at least 0
    * - flow_routing (flow), violations
      - 0
-     -
-     -
+     - -
+     - -
      - 0
 
-The fine offset is f12's own threshold spread between its input and reference pins, divided
-by the nominal gain of 4, on the offset bench that R20 still finds unlike the converter.
+The fine offset is f12's own threshold between its input and reference pins at the fine
+decision, found by bisection inside the converter, over 62.5 mV (one LSB at the input times the
+nominal gain of 4). The output common mode at r = +-8 lies outside the fine range of +-7.5 LSB,
+and no row holds it at tt or fast_hot.
 
 The block runs outside CI are recorded in ``doc/results/``: ``skew.txt`` (R4),
 ``crossings.txt`` (the crossings and the input common mode), ``gain.txt`` (R17, R22, R32),
-``amp_settle.txt`` (K2),
+``amp_settle.txt`` (K2, the last run of the retired behavioural amplifier deck),
 ``clock_gen_timing.txt`` and ``comparator_char.txt`` (R12, R13).
 
 What was not run
@@ -492,6 +541,7 @@ of the ladder bench, the trip point of the offset bench, the kick bench's depart
 bisection of the threshold deck, the gain, time constant and settling of the residue deck,
 and the gain bench's gains, capacitive share and settling extrapolation) have no tests of
 their own. The Tcl code reader, spectrum script, skew script, logic bench,
-block-parameter reader, model runner and flow report reader have tcltest cases in ``tests/``.
+block-parameter reader, model runner, flow report reader and the CPU reader and table have
+tcltest cases in ``tests/``.
 The 2 ns recovery of the output common mode after the fine latches' reset (R18) is not measured
 as a figure.

@@ -18,3 +18,6 @@ on the sampled input is not the cause.
 Not fixed yet. The next things to check are the fine comparators' thresholds with the residue
 still settling at the fine decision, against the static sources of the thresholds deck, and a
 third residue in each segment.
+
+Clean-clone run 8, after the smaller clock_gen and the nbias hold, gave 10 differing steps at
+fast_hot, 1 at tt and 0 at slow_cold, with the same pattern in segment 6.

@@ -25,54 +25,58 @@ output stage corrects bubbles and registers the 6-bit code.
 
 ## Results
 
-The figures below come from the clean-clone runs of `.ci/run` recorded in
-`doc/results/ci.txt` (runs 6 and 7), which run `signoff run` on both configurations. The
-bench behind each figure is named in the second column. Transistor figures come from the
-xschem schematics with junction areas and estimated wire loads, and from ladder_dac's layout,
+The figures below come from the clean-clone run of `.ci/run` recorded in
+`doc/results/ci.txt` (run 8), which runs `signoff run` on both configurations. The bench
+behind each figure is named in the second column. Transistor figures come from the xschem
+schematics with junction areas and estimated wire loads, and from ladder_dac's layout,
 extracted with C only (marked extracted). Model figures come from the real-number model in
-`model/`, with its parameters taken by block runs at the same corner inside the bench. The
-model and ramp rows come from later runs of `signoff sim signoff/coulisse.toml model` and
-`... ramp` at each corner, made after the model took a gain and offset for each coarse segment.
+`model/`, with its parameters taken by block runs at the same corner inside the bench.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| SNDR, 64 samples at 24.2 MHz, -0.5 dBFS, transistors | sine | 37.13 dB | 36.88 dB | 37.24 dB | at least 35 dB |
-| SNDR at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V, transistors | sine | | 36.81 dB | 37.06 dB | at least 35 dB |
-| SNDR, 4096 samples at 24.9 MHz, -0.5 dBFS, model | model | 37.64 dB | 37.53 dB | 37.72 dB | at least 35 dB (36.5 dB stretch) |
-| largest DNL from a 4096-sample ramp, model | model | 0.074 LSB | 0.058 LSB | 0.054 LSB | within 0.5 LSB (stretch) |
+| SNDR, 64 samples at 24.2 MHz, -0.5 dBFS, transistors | sine | 37.936 dB | 36.440 dB | 37.222 dB | at least 35 dB |
+| SNDR at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V, transistors | sine | | 36.888 dB | 38.613 dB | at least 35 dB |
+| codes of the 64 that differ from an ideal quantiser of the sine's own fit | sine | 4 | 9 (6 at 1.98 V) | 4 (2 at 1.62 V) | printed only |
+| SNDR, 4096 samples at 24.9 MHz, -0.5 dBFS, model | model | 37.623 dB | 37.522 dB | 37.632 dB | at least 35 dB (36.5 dB stretch) |
+| largest DNL from a 4096-sample ramp, model | model | 0.074 LSB | 0.058 LSB | 0.106 LSB | within 0.5 LSB (stretch) |
 | missing codes on the 128-step ramp, transistors | ramp | 0 | 0 | 0 | 0 |
-| largest model against transistor code difference, same ramp | ramp | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| ramp steps whose model and transistor codes differ | ramp | 1 of 128 | 3 of 128 | 12 of 128 | at most 4 |
-| power from supply and references | sine | 2.52 mW | | 4.55 mW | at most 3 mW at tt |
-| overall residue gain over r = -7.5..7.5 at the fine decision | gain | 4.020 to 4.070 | 3.897 to 3.982 | 3.947 to 4.001 | 3.88 to 4.12 |
-| the same at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V | gain | | 3.927 to 4.001 | 3.885 to 3.955 | 3.88 to 4.12 |
-| DAC error 4 ns after the coarse decision, extracted | ladder | 0.037 LSB | 0.038 LSB | 0.025 LSB | at most 0.25 LSB |
-| ladder midpoint at the fine decision, extracted | ladder | 0.025 LSB | 0.023 LSB | 0.006 LSB | at most 0.25 LSB |
-| fine comparator offset, mean plus or minus three sigma of 30 seeds | offset | -0.232 to +0.234 LSB | | | at most 0.25 LSB |
-| input-referred noise, estimate from .noise plus kT/C | noise | 0.219 mV | 0.187 mV | 0.257 mV | at most 2 mV rms |
-| common-mode loop phase margin | cmfb | 82.9 deg | 85.1 deg | 74.0 deg | at least 60 deg |
-| output common mode at ss, -40 C, 1.98 V | cmfb | | 4.12 mV | | at most 5 mV |
-| bias start-up | bias | 1.00 us | 0.35 us | 1.00 us | at most 2 us |
-| bias start-up at ff, 125 C, 1.62 V | bias | | | 0.39 us | at most 2 us |
-| largest tap or amplifier-output kick | kick | 0.45 mV | 0.31 mV | 0.96 mV | at most 1 mV |
+| largest model against transistor code difference, same ramp | ramp | 1 LSB | 0 LSB | 1 LSB | at most 1 LSB |
+| ramp steps whose model and transistor codes differ | ramp | 1 of 128 | 0 of 128 | 10 of 128 (open) | at most 4 |
+| power from supply and references | sine | 2.465 mW | | | at most 3 mW at tt |
+| overall residue gain over r = -7.5..7.5 at the fine decision | gain | 4.011 to 4.064 | 3.889 to 3.976 | 3.941 to 3.998 | 3.88 to 4.12 |
+| the same at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V | gain | | 3.918 to 3.994 | 3.885 to 3.955 | 3.88 to 4.12 |
+| DAC error 4 ns after the coarse decision, extracted | ladder | 0.025 LSB | 0.040 LSB | 0.029 LSB | at most 0.25 LSB |
+| ladder midpoint at the fine decision, extracted | ladder | 0.018 LSB | 0.022 LSB | 0.015 LSB | at most 0.25 LSB |
+| fine comparator offset, mean plus or minus three sigma of 30 seeds | offset | -0.301 to +0.281 LSB (open) | | | at most 0.25 LSB |
+| input-referred noise, estimate from .noise plus kT/C | noise | 0.195 mV | 0.169 mV | 0.225 mV | at most 2 mV rms |
+| residue amplifier time constant, from the hold gain's -3 dB point | noise | 1.69 ns | 1.81 ns (open) | 1.58 ns | 1.3 ns budget |
+| common-mode loop phase margin | cmfb | 84.5 deg | 86.5 deg | 76.0 deg | at least 60 deg |
+| output common mode at ss, -40 C, 1.98 V | cmfb | | 4.11 mV | | at most 5 mV |
+| residue amplifier power | cmfb | 0.93 mW | 0.54 mW | 1.67 mW | within the power row |
+| bias start-up | bias | 0.69 us | 0.71 us | 0.68 us | at most 2 us |
+| bias start-up at ff, 125 C, 1.62 V | bias | | | 0.84 us | at most 2 us |
+| largest tap or amplifier-output kick | kick | 0.43 mV | 0.31 mV | 0.70 mV | at most 1 mV |
+| the same at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V | kick | | 0.44 mV | 0.81 mV | at most 1 mV |
 | interstage DAC step, ladder_dac alone, extracted (ladder_dac.toml) | dac_step | 0.004 LSB | 0.026 LSB | 0.006 LSB | at most 0.25 LSB |
 | output stage bench failures, unknown outputs (Icarus) | logic | 0, 0 | | | 0, 0 |
 | output stage setup and hold slack, slow and fast, 5 % derate | flow | 3.062 ns, 0.288 ns | | | at least 0 |
 | output stage routing violations | flow | 0 | | | 0 |
 
-Every row of `signoff/coulisse.toml` that those runs held is met at every corner and crossing
-it names. The row model_code_mismatches, added since, is met at tt and slow_cold and missed at
-fast_hot, where it stands in `signoff/pending`
-(`doc/failures/model_segment_offset_fast_hot.rst`). The sign-off
-run does not print the power at slow_cold, since the power row holds at tt alone. The residue
-amplifier's gain is a ratio of strip resistors and the constant-gm pair: its outputs are pulled
-up to a regulated node and no current source sits on them (`doc/failures/residue_amp_load.rst`,
-`doc/residue_gain.png`). It draws 0.95 mW at tt (`make amp-settle`). Two other project items
-stay open in `signoff/pending`: the amplifier's time constant is 1.93 ns at slow_cold
-against its 1.3 ns budget, and at the two passive crossings of `make crossings` the residue
-gain leaves its window (4.137 with ff devices and R and C high, 3.837 with ss devices and R
-and C low), where no row holds it. Both configurations gave SIGNOFF PASS in those runs. `doc/datasheet.rst` is the datasheet,
-`doc/design_review.rst` has the review findings and the corner table, and `doc/failures/` the
+`signoff/coulisse.toml` gives SIGNOFF OPEN: every row is met at every corner and crossing it
+names except three, which stand in `signoff/pending` with their figures. The fine offset's three
+sigma is 0.281 LSB after the 7.2 pF hold on nbias that met the kick row changed every mismatch
+draw (sigma 0.064 LSB before, 0.097 LSB after; `doc/failures/fine_offset.rst`). The model gives
+one code less than the transistors at 10 ramp steps at fast_hot
+(`doc/failures/model_segment_offset_fast_hot.rst`). The regulator_stability row has no bench
+yet. `signoff/ladder_dac.toml` gives SIGNOFF PASS. The sign-off run does not print the power at
+slow_cold or fast_hot, since the power row holds at tt alone. The residue amplifier's gain is a
+ratio of strip resistors and the constant-gm pair: its outputs are pulled up to a regulated node
+and no current source sits on them (`doc/failures/residue_amp_load.rst`,
+`doc/residue_gain.png`). Two other project items stay open in `signoff/pending`: the
+amplifier's time constant is 1.81 ns at slow_cold against its 1.3 ns budget, and at the two
+passive crossings of `make crossings` the residue gain leaves its window (4.137 with ff devices
+and R and C high, 3.837 with ss devices and R and C low), where no row holds it.
+`doc/datasheet.rst` is the datasheet, `doc/design_review.rst` has the review findings and the corner table, and `doc/failures/` the
 design failures met so far.
 
 ## Using it
@@ -112,15 +116,18 @@ make targets whose results are committed under `doc/results/`, failures included
 | `make gain-plot` | the overall residue gain against r at the three corners and both crossings in `doc/residue_gain.png`, from the gain runs of the last `make test` (`GAIN_RUNS` names another run's folder) |
 | `make plots` | the model's spectrum, DNL and INL and the ramp against the model in `doc/`, from the tt runs of the last `make test` (matplotlib from PyPI, in `build/plot-venv`) |
 
-One conversion of the whole converter, with the output stage co-simulated, takes about 7 s of
-CPU on a quiet machine. The sine bench (68 conversions) is the longest single run of CI. The
-ramp bench splits its 128 steps into as many ngspice runs side by side as `nproc` allows with
-one core left for its block runs, at most four. Each part first converts the step before its
-own first one, and the bench prints how many of these warm-up codes differ from the same step
-converted on the ramp. On 2 cores the ramp runs as one part (599.2 s of CPU at tt) beside
-its block runs (170.0 s), and the bench prints its total as `cpu_s`. The last
-clean-clone run of `.ci/run` took 45 minutes of wall and 248 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 7), against the
-30 minutes of wall and 180 CPU-minutes the project aims at.
+One conversion of the whole converter, with the output stage co-simulated, takes about 4 s of
+CPU (the sine's 68 conversions took 188 to 273 CPU-seconds in run 8). Every co-simulated deck
+sets `xtrtol=7`, since ngspice otherwise lowers the truncation tolerance for the digital
+device and doubles the time steps (`doc/failures/xspice_truncation.rst`). The ramp bench
+splits its 128 steps into as many ngspice runs side by side as `nproc` allows with one core
+left for its block runs, at most four. Each part first converts the step before its own first
+one, and the bench prints how many of these warm-up codes differ from the same step converted
+on the ramp. Every run prints its own CPU as `cpu_s`, and `.ci/run` ends with a table of the
+CPU of each bench and the CPU and wall time of the whole run. The last clean-clone run took
+19 minutes of wall and 111.3 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 8), against the
+35 minutes of wall and 180 CPU-minutes the project allows; the ramp (38.7), the sine (20.9) and
+the offset bench (19.0) are most of it.
 
 ## Layout of the repository
 
