@@ -74,3 +74,13 @@ allow, so part of the change may be real; it was not isolated. Not fixed: wider 
 would lower the cell's share, but they add to the amplifier's output load, and the gain rows
 keep only 0.003 (ff, 125 C, 1.62 V) to 0.010 (slow_cold) of margin. The row stays on the
 open list with these figures.
+
+A second attempt enlarged the StrongArm's input devices M1 and M3 from W = 1, L = 0.6 um to
+W = 2, L = 1 um, which cuts their mismatch by 0.55 and puts it further below the preamplifier
+gain. The same offset bench (30 seeds, tt, schematic, nbias hold in place) gave a sigma of
+0.089 LSB and a mean of -0.002 LSB, so three sigma reached 0.264 LSB, still missed. The seed at
+-0.303 LSB moved only to -0.275 LSB, so its offset does not come from the StrongArm. The
+change was not kept, since it still misses and the kick, gain and sine rows were not run with
+it. The preamplifier's input pairs carry most of the rest, and widening them adds about 30 fF
+a comparator to each amplifier output, which the gain rows' margin does not allow; this
+belongs with the gain budget of the residue amplifier.
