@@ -81,6 +81,6 @@ gain. The same offset bench (30 seeds, tt, schematic, nbias hold in place) gave 
 0.089 LSB and a mean of -0.002 LSB, so three sigma reached 0.264 LSB, still missed. The seed at
 -0.303 LSB moved only to -0.275 LSB, so its offset does not come from the StrongArm. The
 change was not kept, since it still misses and the kick, gain and sine rows were not run with
-it. The preamplifier's input pairs carry most of the rest, and widening them adds about 30 fF
+it. The preamplifier's input pairs carry most of the rest, and doubling their width adds roughly 40 fF (an estimate from the gate area)
 a comparator to each amplifier output, which the gain rows' margin does not allow; this
 belongs with the gain budget of the residue amplifier.
