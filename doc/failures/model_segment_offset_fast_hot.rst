@@ -12,8 +12,8 @@ The model's thresholds sit 0.08 LSB above the step at 16.75 LSB, so in segment 6
 transistors' residue is offset by at least that much more than the residue block run measured
 (+0.029 LSB there, from r = -3 and +3 LSB read at the fine decision with the coarse inputs held
 at the segment's centre). A scratch copy of the residue deck with the coarse inputs joined to
-the main ones, as in the top level, moved that offset by only 0.01 LSB, so the comparators' kick
-on the sampled input is not the cause.
+the main ones, as in the top level, moved that offset by only 0.01 LSB, and its ramp gave 13 mismatches, so the comparators'
+kick on the sampled input is not the cause. That copy was not kept.
 
 Not fixed yet. The next things to check are the fine comparators' thresholds with the residue
 still settling at the fine decision, against the static sources of the thresholds deck, and a
