@@ -137,44 +137,43 @@ proc codelog::max_code_error {rows} {
     return $worst
 }
 
-# Compare two logs over the steps they share
-proc codelog::max_code_difference {rows other_rows} {
+# Pair the codes of two logs over the steps they share
+proc codelog::shared_codes {rows other_rows} {
     foreach row $other_rows {
         set other([lindex $row 0]) [lindex $row 2]
     }
-    set worst 0
-    set common 0
+    set pairs {}
     foreach row $rows {
         lassign $row step input code
         if {[info exists other($step)]} {
-            incr common
-            set worst [expr {max($worst, abs($code - $other($step)))}]
+            lappend pairs [list $code $other($step)]
         }
     }
-    if {$common == 0} {
+    if {[llength $pairs] == 0} {
         error "the two logs share no step"
     }
-    return [list $worst $common]
+    return $pairs
+}
+
+# Compare two logs over the steps they share
+proc codelog::max_code_difference {rows other_rows} {
+    set pairs [shared_codes $rows $other_rows]
+    set worst 0
+    foreach pair $pairs {
+        lassign $pair code other
+        set worst [expr {max($worst, abs($code - $other))}]
+    }
+    return [list $worst [llength $pairs]]
 }
 
 # Count the shared steps whose codes differ
 proc codelog::code_mismatches {rows other_rows} {
-    foreach row $other_rows {
-        set other([lindex $row 0]) [lindex $row 2]
-    }
     set mismatches 0
-    set common 0
-    foreach row $rows {
-        lassign $row step input code
-        if {[info exists other($step)]} {
-            incr common
-            if {$code != $other($step)} {
-                incr mismatches
-            }
+    foreach pair [shared_codes $rows $other_rows] {
+        lassign $pair code other
+        if {$code != $other} {
+            incr mismatches
         }
-    }
-    if {$common == 0} {
-        error "the two logs share no step"
     }
     return $mismatches
 }
