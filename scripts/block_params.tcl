@@ -2,6 +2,7 @@
 # Block parameters for the converter model
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
+source [file join [file dirname [file normalize [info script]]] cpu_seconds.tcl]
 
 namespace eval block_params {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -105,16 +106,10 @@ proc block_params::write_deck {folder name corner header netlist body} {
 
 # Return the CPU seconds used so far by finished child processes, or "" without /proc
 proc block_params::child_cpu {} {
-    if {[catch {open /proc/self/stat r} channel]} {
+    if {[catch {cpu_seconds::children} seconds]} {
         return ""
     }
-    set stat [read $channel]
-    close $channel
-
-    # Sum cutime and cstime, the 14th and 15th fields after the command name, in 1/100 s
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 1}] end]]]
-    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
-    return [expr {$ticks / 100.0}]
+    return $seconds
 }
 
 # Run ngspice on a deck in its folder and return its exit status and CPU seconds

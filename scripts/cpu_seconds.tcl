@@ -34,6 +34,15 @@ proc cpu_seconds::stat {proc_root pid} {
         child_ticks [expr {$cutime + $cstime}]]
 }
 
+# CPU of the children this process has waited for
+proc cpu_seconds::children {{proc_root /proc} {pid ""}} {
+    if {$pid eq ""} {
+        set pid [pid]
+    }
+    set process [stat $proc_root $pid]
+    return [expr {[dict get $process child_ticks] / double([exec getconf CLK_TCK])}]
+}
+
 # CPU of this process and of every child it has waited for, for a command bench
 proc cpu_seconds::with_children {{proc_root /proc} {pid ""}} {
     if {$pid eq ""} {

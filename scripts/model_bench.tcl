@@ -31,4 +31,4 @@ if {[catch {
 
 puts [format "sndr_db = %.3f" $sndr_db]
 puts [format "dnl_lsb = %.3f" $dnl_lsb]
-puts [format "cpu_s = %.1f" [block_params::child_cpu]]
+cpu_seconds::report

@@ -253,7 +253,7 @@ proc ramp::main {} {
     dict for {name value} $figures {
         puts "$name = $value"
     }
-    puts [format "cpu_s = %.1f" [block_params::child_cpu]]
+    cpu_seconds::report
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -35,6 +35,10 @@ test children-1 {own 30 + 10 ticks and children's 500 + 60 at 100 a second} {
     format %.1f [cpu_seconds::with_children [file join $cases proc_tree] 500]
 } 6.0
 
+test children-3 {children alone leave out the process's own 30 + 10 ticks} {
+    format %.1f [cpu_seconds::children [file join $cases proc_tree] 500]
+} 5.6
+
 test children-2 {a garbled child tick count fails} {
     catch {cpu_seconds::with_children [file join $cases proc_tree] 400}
 } 1
