@@ -26,7 +26,8 @@ output stage corrects bubbles and registers the 6-bit code.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` recorded in
-`doc/results/ci.txt` (run 8), which runs `signoff run` on both configurations. The bench
+`doc/results/ci.txt` (run 8; runs 9 and 10 gave the same figures), which runs `signoff run` on
+both configurations. The bench
 behind each figure is named in the second column. Transistor figures come from the xschem
 schematics with junction areas and estimated wire loads, and from ladder_dac's layout,
 extracted with C only (marked extracted). Model figures come from the real-number model in
@@ -125,9 +126,9 @@ left for its block runs, at most four. Each part first converts the step before 
 one, and the bench prints how many of these warm-up codes differ from the same step converted
 on the ramp. Every run prints its own CPU as `cpu_s`, and `.ci/run` ends with a table of the
 CPU of each bench and the CPU and wall time of the whole run. The last clean-clone run took
-19 minutes of wall and 111.3 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 8), against the
-35 minutes of wall and 180 CPU-minutes the project allows; the ramp (38.7), the sine (20.9) and
-the offset bench (19.0) are most of it.
+18 minutes of wall and 105.3 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 10), against the
+35 minutes of wall and 180 CPU-minutes the project allows; the ramp (35.8), the offset bench
+(19.3) and the sine (19.2) are most of it.
 
 ## Layout of the repository
 
