@@ -24,3 +24,10 @@ the port order comes from the order of the pin instances in each schematic.
 A plain ngspice run gave bias currents 3 to 8 % off the signoff runs unless it used the
 same compatibility setting (``set ngbehavior=hsa``), so characterisation decks that are
 compared with signoff figures must set it.
+
+ngspice substitutes ``$name`` and ``$number`` in every ``.control`` line, ``shell`` lines
+included, so a shell command with ``$PPID`` or an awk field reference was mangled and voided the
+run. The decks call ``scripts/cpu_seconds.tcl`` instead, whose path holds only ``$ROOT``, which
+the sign-off command and ``scripts/deck.tcl`` resolve first. The script's output shares the
+run log with ngspice's buffered output, and once landed in the middle of a line (``bitcpu_s =
+104.2``), so it starts with a newline.
