@@ -210,11 +210,11 @@ Findings after the corners were closed
 --------------------------------------
 
 A third review read the netlists, benches, model and CI once the three corners were met, and
-worked the residue amplifier at its operating point. R17 to R34 are its findings. The figures
-below come from clean-clone run 8 unless a row names another run (schematic, ladder_dac
-extracted). R20 (fine offset), R24 and R26
-(the model at fast_hot), R29 (the ladder's first drawing) and R31 (the amplifier's time
-constant) are still open.
+worked the residue amplifier at its operating point. R17 to R34 are its findings, and R35
+came from a later ramp of the whole converter. The figures below come from clean-clone run 8
+unless a row names another run (schematic, ladder_dac extracted). R20 (fine offset), R24 and
+R26 (the model at fast_hot), R29 (the ladder's first drawing), R31 (the amplifier's time
+constant) and R35 (the ladder bench's segments) are still open.
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +382,24 @@ constant) are still open.
        seed whose decision never flips prints no figure and fails its run.
      - offset bench: with the window moved to 11 +- 1.28 LSB, ``signoff sim`` reported the
        row as not measured and exited 1. Met.
+   * - R35
+     - The ladder bench's inputs select coarse segments 0, 3, 4 and 7 only. The DAC settles
+       slowest in segments 1 and 6.
+     - can hide a dac_settling failure
+     - None yet. Both ladder figures name their four segments.
+     - Open.
+
+Corner status
+-------------
+
+The whole sign-off configuration was run on a clean clone through ``.ci/run``
+(``doc/results/ci.txt``, run 8), schematic throughout except ladder_dac, which is extracted
+from its layout with C only. Model rows come from the real-number model with block parameters
+from the same corner. Runs 9 and 10 gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
    * - row (bench)
      - tt
      - slow_cold
@@ -452,12 +470,12 @@ constant) are still open.
      - 3.942 to 3.966
      - 3.980 to 4.008
      - 4.00 within 3 %
-   * - dac_settling (ladder, extracted), LSB
+   * - dac_settling (ladder, extracted, segments 0, 3, 4 and 7), LSB
      - 0.025
      - 0.040
      - 0.029
      - at most 0.25
-   * - ladder_midpoint (ladder, extracted), LSB
+   * - ladder_midpoint (ladder, extracted, segments 0, 3, 4 and 7), LSB
      - 0.018
      - 0.022
      - 0.015
@@ -498,9 +516,9 @@ constant) are still open.
      - 1.67
      - no row
    * - regulator_stability (cmfb), deg
-     - not built (open)
-     - not built
-     - not built
+     - fails at tt (open), not yet in sign-off
+     - not yet in sign-off
+     - not yet in sign-off
      - at least 60
    * - bias_startup (bias), us
      - 0.69

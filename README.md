@@ -46,8 +46,8 @@ extracted with C only (marked extracted). Model figures come from the real-numbe
 | power from supply and references | sine | 2.465 mW | | | at most 3 mW at tt |
 | overall residue gain over r = -7.5..7.5 at the fine decision | gain | 4.011 to 4.064 | 3.889 to 3.976 | 3.941 to 3.998 | 3.88 to 4.12 |
 | the same at ss, -40 C, 1.98 V and at ff, 125 C, 1.62 V | gain | | 3.918 to 3.994 | 3.885 to 3.955 | 3.88 to 4.12 |
-| DAC error 4 ns after the coarse decision, extracted | ladder | 0.025 LSB | 0.040 LSB | 0.029 LSB | at most 0.25 LSB |
-| ladder midpoint at the fine decision, extracted | ladder | 0.018 LSB | 0.022 LSB | 0.015 LSB | at most 0.25 LSB |
+| DAC error 4 ns after the coarse decision, segments 0, 3, 4 and 7, extracted | ladder | 0.025 LSB | 0.040 LSB | 0.029 LSB | at most 0.25 LSB |
+| ladder midpoint at the fine decision, segments 0, 3, 4 and 7, extracted | ladder | 0.018 LSB | 0.022 LSB | 0.015 LSB | at most 0.25 LSB |
 | fine comparator offset, mean plus or minus three sigma of 30 seeds | offset | -0.301 to +0.281 LSB (open) | | | at most 0.25 LSB |
 | input-referred noise, estimate from .noise plus kT/C | noise | 0.195 mV | 0.169 mV | 0.225 mV | at most 2 mV rms |
 | residue amplifier time constant, from the hold gain's -3 dB point | noise | 1.69 ns | 1.81 ns (open) | 1.58 ns | 1.3 ns budget |
@@ -64,15 +64,17 @@ extracted with C only (marked extracted). Model figures come from the real-numbe
 | output stage routing violations | flow | 0 | | | 0 |
 
 `signoff/coulisse.toml` gives SIGNOFF OPEN: every row is met at every corner and crossing it
-names except three, which stand in `signoff/pending` with their figures. The fine offset's three
-sigma is 0.281 LSB after the 7.2 pF hold on nbias that met the kick row changed every mismatch
-draw (sigma 0.064 LSB before, 0.097 LSB after; `doc/failures/fine_offset.rst`). The model gives
-one code less than the transistors at 10 ramp steps at fast_hot
-(`doc/failures/model_segment_offset_fast_hot.rst`). The regulator_stability row has no bench
-yet. `signoff/ladder_dac.toml` gives SIGNOFF PASS. The sign-off run does not print the power at
-slow_cold or fast_hot, since the power row holds at tt alone. The residue amplifier's gain is a
-ratio of strip resistors and the constant-gm pair: its outputs are pulled up to a regulated node
-and no current source sits on them (`doc/failures/residue_amp_load.rst`,
+names except three, which stand in `signoff/pending`. The fine offset's three sigma is
+0.281 LSB after the 7.2 pF hold on nbias that met the kick row changed every mismatch draw
+(sigma 0.064 LSB before, 0.097 LSB after; `doc/failures/fine_offset.rst`). The model gives one
+code less than the transistors at 10 ramp steps at fast_hot
+(`doc/failures/model_segment_offset_fast_hot.rst`). The regulator_stability row fails. The
+top-node regulator's loop, broken at its pass device's gate with the CMFB closed, misses 60 deg
+at tt, and the cmfb bench does not print regulator_phase_margin_deg yet
+(`doc/failures/regulator_phase_margin.rst`). `signoff/ladder_dac.toml` gives SIGNOFF PASS. The
+sign-off run does not print the power at slow_cold or fast_hot, since the power row holds at tt
+alone. The residue amplifier's gain is a ratio of strip resistors and the constant-gm pair: its
+outputs are pulled up to a regulated node and no current source sits on them (`doc/failures/residue_amp_load.rst`,
 `doc/residue_gain.png`). Two other project items stay open in `signoff/pending`: the
 amplifier's time constant is 1.81 ns at slow_cold against its 1.3 ns budget, and at the two
 passive crossings of `make crossings` the residue gain leaves its window (4.137 with ff devices
