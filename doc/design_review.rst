@@ -374,7 +374,8 @@ constant) and R35 (the ladder bench's segments) are still open.
      - whole-converter decks on an idle core: the sine's 68 conversions took 188 to 273
        CPU-seconds (about 4 s a conversion), and a whole-core deck reaches its first time point
        in 5 to 8 s, not 90 s. The ramp at tt took 766.6 CPU-seconds with its block runs.
-       Clean-clone run 8: 111.3 CPU-minutes in all. Met.
+       Clean-clone runs 8 and 10: 111.3 and 105.3 CPU-minutes in all. Clean-clone run 11, the
+       same benches on another host: 247.8 CPU-minutes, over the 180 allowed. Open.
    * - R34
      - Bisection over too narrow a window gives a false offset.
      - can void fine_offset

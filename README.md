@@ -127,10 +127,11 @@ splits its 128 steps into as many ngspice runs side by side as `nproc` allows wi
 left for its block runs, at most four. Each part first converts the step before its own first
 one, and the bench prints how many of these warm-up codes differ from the same step converted
 on the ramp. Every run prints its own CPU as `cpu_s`, and `.ci/run` ends with a table of the
-CPU of each bench and the CPU and wall time of the whole run. The last clean-clone run took
-18 minutes of wall and 105.3 CPU-minutes on 8 cores (`doc/results/ci.txt`, run 10), against the
-35 minutes of wall and 180 CPU-minutes the project allows; the ramp (35.8), the offset bench
-(19.3) and the sine (19.2) are most of it.
+CPU of each bench and the CPU and wall time of the whole run. The project allows 35 minutes of
+wall and 180 CPU-minutes. The last clean-clone run took 40 minutes of wall and 247.8
+CPU-minutes on 8 cores (`doc/results/ci.txt`, run 11), so it misses both. Run 10 of the same
+benches took 18 minutes and 105.3 CPU-minutes on another host. In run 11 the ramp (83.1), the
+offset bench (47.3) and the sine (47.1) are most of it.
 
 ## Layout of the repository
 
