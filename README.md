@@ -74,11 +74,12 @@ at tt, and the cmfb bench does not print regulator_phase_margin_deg yet
 (`doc/failures/regulator_phase_margin.rst`). `signoff/ladder_dac.toml` gives SIGNOFF PASS. The
 sign-off run does not print the power at slow_cold or fast_hot, since the power row holds at tt
 alone. The residue amplifier's gain is a ratio of strip resistors and the constant-gm pair: its
-outputs are pulled up to a regulated node and no current source sits on them (`doc/failures/residue_amp_load.rst`,
-`doc/residue_gain.png`). Two other project items stay open in `signoff/pending`: the
-amplifier's time constant is 1.81 ns at slow_cold against its 1.3 ns budget, and at the two
-passive crossings of `make crossings` the residue gain leaves its window (4.137 with ff devices
-and R and C high, 3.837 with ss devices and R and C low), where no row holds it.
+outputs are pulled up to a regulated node and no current source sits on them
+(`doc/failures/residue_amp_load.rst`, `doc/residue_gain.png`). Three other project items stay
+open in `signoff/pending`. The amplifier's time constant is 1.81 ns at slow_cold against its
+1.3 ns budget. At the two passive crossings of `make crossings` the residue gain leaves its
+window (4.137 with ff devices and R and C high, 3.837 with ss devices and R and C low), where no
+row holds it. The last clean-clone run took more CPU than CI allows (see below).
 `doc/datasheet.rst` is the datasheet, `doc/design_review.rst` has the review findings and the corner table, and `doc/failures/` the
 design failures met so far.
 
