@@ -75,8 +75,8 @@ at tt, and the cmfb bench does not print regulator_phase_margin_deg yet
 sign-off run does not print the power at slow_cold or fast_hot, since the power row holds at tt
 alone. The residue amplifier's gain is a ratio of strip resistors and the constant-gm pair: its
 outputs are pulled up to a regulated node and no current source sits on them
-(`doc/failures/residue_amp_load.rst`, `doc/residue_gain.png`). Three other project items stay
-open in `signoff/pending`. The amplifier's time constant is 1.81 ns at slow_cold against its
+(`doc/failures/residue_amp_load.rst`, `doc/residue_gain.png`). Four other project items stay
+open in `signoff/pending`. residue_amp has no layout yet. The amplifier's time constant is 1.81 ns at slow_cold against its
 1.3 ns budget. At the two passive crossings of `make crossings` the residue gain leaves its
 window (4.137 with ff devices and R and C high, 3.837 with ss devices and R and C low), where no
 row holds it. The last clean-clone run took more CPU than CI allows (see below).
